@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 JOBS    ?=
 NETLIST := build/netlist/sky130_fd_io__top_gpiov2.spice
+EXTRACTED := build/netlist/sky130_fd_io__top_gpiov2_extracted.spice
 IBIS    := build/ibis/handoffaudit_gpiov2.ibs
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS),)
 
@@ -14,6 +15,7 @@ all: check
 
 netlist:
 	$(PYTHON) -m handoffaudit netlist --output $(NETLIST)
+	$(PYTHON) -m handoffaudit netlist --extracted --plain $(NETLIST) --output $(EXTRACTED)
 
 reference: netlist
 	$(PYTHON) -m handoffaudit build --netlist $(NETLIST) $(JOBS_ARG)

@@ -111,3 +111,43 @@ The faults below were found while the design was built, and each was fixed as th
      - The ``vi`` bench keyed its cache by a deck that named the signoff run's folder, so every planted fault ran the reference again at all three corners.
      - The key replaces those paths by fixed names and hashes the header and netlist text instead.
      - ``tests/test_runner.py`` (the key ignores the copy's path and follows the netlist's text).
+
+4. Review of the move to the extracted pad
+------------------------------------------
+
+The faults below were raised against the plan when the reference was to move to a netlist extracted from the kit's layout. Each row gives the failing case, the fix taken into the design, and the test or run that covers it, or the reason why nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The later steps would take CI past 60 minutes on 2 cores.
+     - high
+     - Magic's output is kept, the extracted netlist merges parallel fingers so that ngspice expands half as many devices, and each step measures CI on 2 cores.
+     - The 2-core CI figure in ``doc/results.rst`` section 10, with the projection for the timing bench beside it.
+   * - R10
+     - A missed accuracy row could stand on the pending list, so that signoff ends OPEN and CI passes, and the missed column would still be written.
+     - high
+     - ``.ci/run`` fails when ``signoff/pending`` holds a row keyed on an accuracy row. A missed Min or Max column is written as NA and a Typ miss leaves the ``[Model]`` out. Each miss stands in ``signoff/misses.toml`` and as a ``design:miss_ROW_COLUMN`` row, and the two lists are compared.
+     - ``tests/test_pending.py`` (planted rows in copies, exact and wildcard keys), ``tests/test_misses.py`` (one test per path, each read back), and the check's line in ``.ci/run``.
+   * - R11
+     - Nothing independent of the extraction checked what it adds, and the port order could break without an LVS error.
+     - high
+     - LVS against the plain netlist, the PAD junction area against the kit LEF, the port order against the plain netlist, and the pin capacitance against the kit Liberty. signoff's own extraction stops ngspice at the ESD device and stands as a ``tool:`` row.
+     - ``tests/test_extract.py`` (a changed width, exchanged nets and a dropped device fail LVS, junctions scaled by 2 fail the area check, exchanged ports fail the order check). A removed wiring capacitance is not caught, because the extracted pin capacitance already lies above the limit and the removal moves it toward the kit's figure. That case is a listed miss, and the pin capacitance check stands in ``design:extracted``.
+   * - R12
+     - One time offset per column gave false delay findings when the falling waveforms share another time reference.
+     - medium
+     - One offset per column and edge group, reported as a note.
+     - Not built yet (``design:audit``).
+   * - R13
+     - The monotonic rule judged ``[Pullup]`` on its Vcc-relative axis, with the wrong sense.
+     - medium
+     - Every table is judged after conversion to pin voltage.
+     - Not built yet (``design:qa_rules``).

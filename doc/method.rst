@@ -97,3 +97,55 @@ Table time 0 is the 50% point of the OUT edge, 5 ps after the edge starts. A wav
 ---------
 
 ``python -m handoffaudit check`` holds the first and last point of every waveform column to the DC intersection of the V-I tables with the fixture's load line, within 2% of that swing. signoff's ``vi`` bench holds every V-I table, at the midpoint of every interval, to a fresh DC run of the committed fixture netlist at each corner, within 100 |dI| / max(|I|, 5 mA) of 2.
+
+7. Extracted netlist
+--------------------
+
+``python -m handoffaudit netlist --extracted`` builds a second netlist of the pad from the kit's layout. KLayout first writes a flat copy of ``sky130_fd_io__top_gpiov2`` that keeps only the top cell's own labels, because Magic's own flatten keeps the labels of the bus overlay's subcells and attaches a VDDIO label there to the substrate, which shorts VDDIO to VSSD. Magic then extracts the flat cell with its default options (capacitance to every net, coupling, no resistance) and ``extract unique``, so that a label that names two unconnected pieces gives them separate names. The Magic output in ``build/netlist/magic/`` is kept, and a later run reuses it unless ``--rerun-magic`` is given.
+
+A post-processing step writes ``build/netlist/sky130_fd_io__top_gpiov2_extracted.spice`` from Magic's netlist and lists every edit in the file's header. The edits are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Edit
+     - Rule
+   * - join
+     - A piece named ``NAME_uqN`` is joined to port NAME. The piece must carry that port's label and must reach both side edges of the cell on metal, where the abutting ring cells carry the same bus, or the step stops.
+   * - substitution
+     - The layout's ESD device (``sky130_fd_pr__esd_nfet_g5v0d10v5``, w = 5.57 um, l = 0.6 um) becomes ``sky130_fd_pr__nfet_g5v0d10v5`` of the same size, as in the plain netlist.
+   * - shorted
+     - A resistor or capacitor whose two ends are one net is dropped.
+   * - sliver
+     - A metal resistor narrower than its layer's least drawn width (0.14 um on metal 1) is a sliver of the resistor marker and is dropped.
+   * - fingers
+     - MOS fingers of one model, w and l on the same nets, with drain and source either way round, become one device with m. Its ad, as, pd and ps are the finger average, so every junction total is kept. This halves the time that ngspice spends expanding the kit's device subcircuits.
+   * - floating
+     - A net that touches only capacitors is tied to VSSD through 1 Tohm, because ngspice finds no DC solution for it. With a few fF on each such net the tie's time constant is near 1 ms.
+   * - ports
+     - The ports are put in the order of the plain netlist's subcircuit, because every deck instantiates the pad by position.
+
+Four checks, each independent of the post-processing code, hold the extracted netlist. The first three stop the command, and the pin capacitance is measured by the study of section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Check
+     - Against
+     - Limit
+   * - LVS
+     - netgen with the kit's setup, the extracted netlist without capacitors and ties against a flat copy of the plain netlist. Resistors whose ends meet only through the level above are dropped from that copy, by the same rule as the shorted edit.
+     - a unique match, and no property error other than the two ESD devices' drawn width (5.57 against 5.4 um)
+   * - PAD junction area
+     - the sum of ad of the drains and as of the sources on PAD, times m, against the kit LEF's ANTENNADIFFAREA of PAD
+     - 1%
+   * - port order
+     - the plain netlist's subcircuit ports
+     - equal, in order
+   * - pin capacitance
+     - the driver-off C_comp against the kit Liberty's PAD capacitance at each corner
+     - 1.35 times either way
+
+The committed copy ``tests/cases/sky130_fd_io__top_gpiov2_extracted.spice`` is held equal to the built one by a ``[[rebuilt]]`` entry of the signoff configuration.

@@ -28,6 +28,21 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - E2
      - the V-t decks run with 10 ps steps over 12 ns, with 100 ps steps over 300 ns, with trtol of 1, 2 and 3 over 300 ns, and with abstol of 1 pA and 100 pA over 600 ns
      - the step control of the V-t runs
+   * - X1
+     - ``python -m handoffaudit netlist --extracted``
+     - Magic extraction of the kit layout, post-processing, LVS, PAD junction area and port order
+   * - K1
+     - ``python -m handoffaudit study --netlist build/netlist/sky130_fd_io__top_gpiov2.spice --label plain``
+     - transistor-level study of the plain netlist against the kit Liberty at three corners
+   * - K2
+     - ``python -m handoffaudit study --netlist build/netlist/sky130_fd_io__top_gpiov2_extracted.spice --label extracted``
+     - the same study of the extracted netlist of run X1
+   * - C1
+     - ``python3 -m handoffaudit.characterise.convergence --netlist NETLIST --columns typ,min,max`` on the plain and on the extracted netlist, with the V-t options of section 9, and the same check of the options of run B1 on the plain netlist
+     - the convergence rule of the V-t runs
+   * - E3
+     - an AC run at 1 MHz of the OUT and OE_N pins at tt, on both netlists, from a deck written for the purpose and not kept in the repository
+     - the low-voltage pin capacitances
 
 2. V-I tables
 -------------
@@ -228,3 +243,236 @@ Two runs of ``.ci/run`` on clean clones of the same commit, with an empty HOME, 
      - 1409
 
 The 2-core run took longer than CPU time over two because the three faults and the three corners of each bench pass run side by side as single-threaded processes, and the last of them, the ff corner of the ``pulldown_length`` bench, ran for about 5 minutes alone.
+
+7. Extracted netlist
+--------------------
+
+Run X1 extracted the pad in about 30 s (6 s for the flat copy and 25 s in Magic) and wrote the netlist below. The post-processing edits of that run are given in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Edit
+     - Count
+   * - joined pieces
+     - 3 (``VSSA_uq0``, ``VSSIO_uq0`` and ``VDDIO_uq0``, each reaching both side edges on metal 4)
+   * - ESD devices substituted
+     - 2
+   * - shorted elements dropped
+     - 10 poly resistors, 8 local interconnect resistors, 4 metal 1 resistors and 1 capacitor
+   * - metal resistor slivers dropped
+     - 4, each 0.02 um wide on metal 1
+   * - MOS fingers merged
+     - 1799 fingers into 961 devices
+   * - floating nets tied
+     - 228
+   * - capacitors kept
+     - 18,918
+
+The netlist holds its checks as the table below gives them. The pin capacitance is the driver-off charge over a ramp from 0 V to Vcc with INP_DIS high, from run K2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Check
+     - Measured
+     - Reference
+     - Outcome
+   * - LVS (netgen, kit setup)
+     - 1096 devices, 626 nets
+     - 1096 devices, 626 nets
+     - unique match, property errors only on the two ESD devices' w (5.57 against 5.4 um)
+   * - PAD junction area
+     - 426.80 um2
+     - 426.80 um2 (LEF)
+     - within 1%
+   * - port order
+     - 39 ports
+     - 39 ports
+     - equal
+   * - pin capacitance, typ
+     - 1.962 pF
+     - 1.117 pF
+     - 1.76 times, limit 1.35, missed
+   * - pin capacitance, min
+     - 1.988 pF
+     - 1.163 pF
+     - 1.71 times, limit 1.35, missed
+   * - pin capacitance, max
+     - 1.898 pF
+     - 1.048 pF
+     - 1.81 times, limit 1.35, missed
+
+The extracted netlist misses the pin capacitance check at every corner, so the reference build stays on the plain netlist and the miss stands in ``signoff/pending`` as ``design:extracted``. Of the 1.96 pF at tt, the wiring capacitance on PAD is 0.58 pF (the sum of the netlist's capacitors on PAD), and the plain netlist, which has no drain or source junctions, gives 0.59 pF. The drain and source junctions of the 426.8 um2 on PAD make up the rest. The other pins agree with the kit Liberty far better, as run E3 shows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pin at tt, 0 V bias
+     - Plain (fF)
+     - Extracted (fF)
+     - Kit Liberty (fF)
+   * - OUT
+     - 10.8
+     - 41.9
+     - 36.8
+   * - OE_N
+     - 8.6
+     - 27.1
+     - 24.9
+
+8. Kit study
+------------
+
+Runs K1 and K2 drove OUT with the kit's smallest input transition (0.01 ns from 20 to 80%, so a 16.7 ps ramp from 0 to 100%) into each of the kit's seven loads, less the kit's PAD capacitance, and measured the PAD delay from OUT at 50% to PAD at 50% and the PAD transition from 20 to 80%. The arc is the kit's OUT to PAD combinational arc for DM = 110 and SLOW = 0, selected by related_pin, timing_type and ``when`` with exactly one match. The median of the absolute error per table and corner is given below, against the specification's bound of 25% on the plain netlist and 10% on the extracted one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Table
+     - Plain typ
+     - Plain min
+     - Plain max
+     - Extracted typ
+     - Extracted min
+     - Extracted max
+   * - cell_rise (%)
+     - 32.4
+     - 40.0
+     - 26.4
+     - 2.8
+     - 5.6
+     - 4.9
+   * - cell_fall (%)
+     - 32.1
+     - 39.7
+     - 23.2
+     - 8.3
+     - 2.8
+     - 14.6
+   * - rise_transition (%)
+     - 34.6
+     - 44.7
+     - 14.8
+     - 4.2
+     - 8.6
+     - 23.8
+   * - fall_transition (%)
+     - 23.1
+     - 28.4
+     - 10.7
+     - 17.1
+     - 5.2
+     - 19.3
+
+The plain netlist is fast at every light load, by 40 to 65% at the lightest. The extracted netlist, which adds the junctions and the wiring, closes most of that gap and meets the 10% bound in 8 of its 12 medians. It misses on the typ fall transition (17.1%, 17 to 19% at the four lightest loads) and on three tables at the max corner, where its transitions at light loads are 24 to 43% slower than the kit's. These are the transistor pad's own figures, and no IBIS model is involved. The kit gate of the IBIS playback is not built yet and stands in ``design:kit_reference``.
+
+The extracted netlist at tt, with the errors of each load, is given below from run K2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11 12
+
+   * - Load (pF)
+     - 1.127
+     - 1.179
+     - 1.498
+     - 3.462
+     - 15.58
+     - 90.30
+     - 551.1
+   * - cell_rise (%)
+     - 2.8
+     - 2.5
+     - 2.2
+     - 5.3
+     - 4.3
+     - -1.5
+     - -3.9
+   * - cell_fall (%)
+     - 8.3
+     - 8.5
+     - 9.1
+     - 9.6
+     - 6.2
+     - 6.2
+     - 2.9
+   * - rise_transition (%)
+     - 3.3
+     - 3.5
+     - 4.2
+     - 10.1
+     - -2.3
+     - -6.1
+     - -4.2
+   * - fall_transition (%)
+     - 18.7
+     - 18.3
+     - 19.4
+     - 17.1
+     - 1.8
+     - 7.5
+     - -1.1
+
+The pad currents of the two netlists at the study's four voltages are given below (mA, into PAD, run K1 and K2). The junction diodes of the extracted pad change the clamps' corner order. The off-state current at -0.8 V is largest at the hot ss corner and smallest at the cold ff corner, as for a junction clamp, where the plain netlist has the reverse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Off state, at -1.0, -0.8 V
+     - typ
+     - min
+     - max
+   * - plain
+     - -332.8, -110.7
+     - -131.6, -9.83
+     - -532.1, -286.2
+   * - extracted
+     - -249.5, -48.47
+     - -364.0, -144.5
+     - -154.8, -8.163
+
+Each study process took 8 to 11 minutes on the plain netlist and 13 to 16 minutes on the extracted one, one thread each.
+
+9. Convergence of the V-t runs
+------------------------------
+
+A V-t run is converged when a rerun with a four times smaller step limit and trtol = 1 moves every waveform by less than 0.5% of its swing and each 20 to 80% time by less than 1%. The options of run B1 (``tran 1n 600n``, trtol = 3, default reltol) missed that rule in 11 of the 12 waveforms of the plain netlist, by up to 3.0% of the swing and 9.9% of a 20 to 80% time (the tt rising edge into 50 ohm to ground, 1.728 against 1.918 ns). The V-t runs now use the options below, and run C1 gives the largest changes that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Production run
+     - Rerun
+   * - step limit (tmax)
+     - 4 ns
+     - 1 ns
+   * - trtol
+     - 1
+     - 1
+   * - reltol, abstol
+     - 1e-4, 100 pA
+     - 1e-4, 100 pA
+   * - largest waveform change, plain (% of swing)
+     - 0.081
+     -
+   * - largest 20 to 80% change, plain (%)
+     - 0.003
+     -
+   * - largest waveform change, extracted (% of swing)
+     - 0.083
+     -
+   * - largest 20 to 80% change, extracted (%)
+     - 0.061
+     -
+
+The cause of the miss was reltol and not the step limit. The 80% point of the rising edge into 50 ohm to ground lies on a knee that climbs about 2% of the swing per ns, where a shift of 0.1% of the swing moves the 20 to 80% time by about 3%. With reltol = 1e-4 the tt rising 20 to 80% time on the plain netlist stays between 1.9280 and 1.9292 ns for step limits from 8 ns down to 62.5 ps. Note that a rerun at a four times smaller step limit refines nothing where the error control already keeps the steps below it: with the default reltol and a 1 ns limit the rule passed by 0.01%, while a 62.5 ps rerun moved the same time by 2%. The chosen options were therefore also held to reruns 16 and 64 times finer on the plain netlist, within 0.09%.
+
+The study decks of section 8 use the default reltol, and their convergence was checked at loads 1, 5 and 7 with a four times smaller step and trtol = 1 at tt and ff on the plain netlist, within 0.57% on every time. That check does not refine reltol, so it carries the blind spot above.

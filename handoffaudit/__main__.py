@@ -10,9 +10,22 @@ from handoffaudit.ibis.model import COLUMNS
 
 
 def command_netlist(arguments):
-    from handoffaudit.kit import netlist
-    path = netlist.write(arguments.output)
+    from handoffaudit.kit import extract, netlist
+    if not arguments.extracted:
+        path = netlist.write(arguments.output or "build/netlist/sky130_fd_io__top_gpiov2.spice")
+        print(f"wrote {path}")
+        return
+    output = arguments.output or str(extract.EXTRACTED)
+    try:
+        path, edits, (area, reference), (verdict, summary, _) = extract.build(
+            arguments.plain, output=output, rerun_magic=arguments.rerun_magic)
+    except extract.ExtractionError as error:
+        raise SystemExit(f"netlist: {error}")
     print(f"wrote {path}")
+    print(f"LVS against {arguments.plain}: {verdict}")
+    for line in summary:
+        print(f"  {' '.join(line.split())}")
+    print(f"PAD junction area {area:.2f} um2, kit LEF {reference:.2f} um2")
 
 
 def command_build(arguments):
@@ -49,12 +62,36 @@ def command_check(arguments):
         raise SystemExit(1)
 
 
+def command_study(arguments):
+    from handoffaudit.characterise import runner, study
+    from handoffaudit.kit import liberty
+    columns = [column for column in arguments.columns.split(",") if column]
+    for column in columns:
+        if column not in COLUMNS:
+            raise SystemExit(f"unknown column {column!r}; known: {', '.join(COLUMNS)}")
+    if not columns:
+        raise SystemExit("no columns given")
+    try:
+        study.run_study(Path(arguments.netlist), arguments.label, columns, jobs=arguments.jobs)
+    except (study.StudyError, liberty.LibertyError, runner.RunError) as error:
+        raise SystemExit(f"study: {error}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m handoffaudit")
     commands = parser.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="copy the pad netlist out of the kit")
-    netlist.add_argument("--output", default="build/netlist/sky130_fd_io__top_gpiov2.spice")
+    netlist.add_argument("--output", default=None,
+                         help="default build/netlist/sky130_fd_io__top_gpiov2.spice, or "
+                              "..._extracted.spice with --extracted")
+    netlist.add_argument("--extracted", action="store_true",
+                         help="extract the pad from the kit layout, run LVS and the "
+                              "junction and port checks")
+    netlist.add_argument("--plain", default="build/netlist/sky130_fd_io__top_gpiov2.spice",
+                         help="schematic netlist for the ports and LVS, with --extracted")
+    netlist.add_argument("--rerun-magic", action="store_true",
+                         help="extract again although build/netlist/magic holds an extraction")
     netlist.set_defaults(handler=command_netlist)
 
     build = commands.add_parser("build", help="characterise and write the reference IBIS")
@@ -72,6 +109,14 @@ def main(argv=None):
     check.add_argument("file")
     check.add_argument("--csv", default=None, help="also write the findings as CSV")
     check.set_defaults(handler=command_check)
+
+    study = commands.add_parser("study", help="transistor pad against the kit Liberty tables")
+    study.add_argument("--netlist", required=True,
+                       help="pad netlist whose subckt has the plain netlist's port order")
+    study.add_argument("--label", required=True, choices=("plain", "extracted"))
+    study.add_argument("--columns", default="typ,min,max")
+    study.add_argument("--jobs", type=int, default=None)
+    study.set_defaults(handler=command_study)
 
     arguments = parser.parse_args(argv)
     arguments.handler(arguments)

@@ -101,7 +101,7 @@ def test_rounding_c_first_moves_the_zo_range():
     inductance, capacitance = inductance_capacitance(TD, ZO)
     printed = Corners(*(round(value * 1e12, 2) * 1e-12
                         for value in capacitance.values()))
-    assert printed.min == pytest.approx(0.98e-12, rel=1e-12)
+    assert printed.min == pytest.approx(0.98e-12, rel=1e-12, abs=0)
     _, exact = effective_ranges(inductance, capacitance)
     _, rounded = effective_ranges(inductance, printed)
     assert round(exact.high, 1) == 60.8

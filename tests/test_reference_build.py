@@ -13,6 +13,7 @@ from handoffaudit.characterise import build, decks, runner, vi
 from handoffaudit.ibis import read, read_file, write
 from handoffaudit.ibis.model import COLUMNS
 from handoffaudit.kit import corners
+from handoffaudit.pending import load_misses
 
 ROOT = Path(__file__).resolve().parents[1]
 RAW = ROOT / "build" / "raw"
@@ -71,6 +72,20 @@ def test_rows_and_magnitude_order():
     assert model.c_comp.min <= model.c_comp.typ <= model.c_comp.max
 
 
+def test_ccomp_columns_follow_the_corners():
+    model = built_model()
+    missed = {miss.column for miss in load_misses(ROOT / build.MISSES)}
+    own = {column: build.load_column(column, ROOT / "build")[1] for column in COLUMNS
+           if column == "typ" or column not in missed}
+    expected = (own["typ"], None if "min" in missed else min(own.values()),
+                None if "max" in missed else max(own.values()))
+    assert [value is None for value in model.c_comp.values()] == \
+        [value is None for value in expected]
+    for value, wanted in zip(model.c_comp.values(), expected):
+        if wanted is not None:
+            assert value == pytest.approx(wanted, rel=1e-6, abs=0)
+
+
 def test_peer_parser_reads_same_numbers():
     model = built_model()
     other = {entry.name: entry for entry in peer.load_file(str(IBIS), transform=True).models}
@@ -104,7 +119,7 @@ def test_ccomp_against_ramp(tmp_path):
     ramp = (charge[-1] - charge[0]) / (voltage[-1] - voltage[0])
 
     _, small_signal = build.load_column("typ", ROOT / "build")
-    assert small_signal == pytest.approx(ramp, rel=0.05)
+    assert small_signal == pytest.approx(ramp, rel=0.05, abs=0)
 
 
 # -----------------------------------------------------------------------------

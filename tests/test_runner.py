@@ -188,14 +188,14 @@ def test_c_comp(vcc):
     assert len(biases) == 11 and biases[0] == 0.0 and biases[-1] == pytest.approx(vcc)
     volts = np.array(biases)
 
-    assert build.c_comp(np.full(11, 2.1e-12), biases) == pytest.approx(2.1e-12, rel=1e-12)
+    assert build.c_comp(np.full(11, 2.1e-12), biases) == pytest.approx(2.1e-12, rel=1e-12, abs=0)
     linear = 1.4e-12 + 0.2e-12 * volts
-    assert build.c_comp(linear, biases) == pytest.approx(1.4e-12 + 0.1e-12 * vcc, rel=1e-12)
+    assert build.c_comp(linear, biases) == pytest.approx(1.4e-12 + 0.1e-12 * vcc, rel=1e-12, abs=0)
 
     # Trapezoid on k V^2 with ten steps: k (Vcc^2 / 3 + Vcc^2 / 600)
     square = 0.1e-12 * volts ** 2
     expected = 0.1e-12 * vcc ** 2 * (1 / 3 + 1 / 600)
-    assert build.c_comp(square, biases) == pytest.approx(expected, rel=1e-12)
+    assert build.c_comp(square, biases) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def ccomp_text(rows, frequency=decks.CCOMP_FREQUENCY):
@@ -209,8 +209,8 @@ def test_read_ccomp(tmp_path):
     path = tmp_path / "ccomp.txt"
     path.write_text(ccomp_text(CCOMP_CURRENTS))
     expected = [current / (2 * math.pi * 1e6) for current in CCOMP_CURRENTS]
-    assert build.read_ccomp(path, 3.3) == pytest.approx(expected, rel=1e-8)
-    assert build.read_ccomp(path, 3.3)[0] == pytest.approx(0.517e-12, rel=1e-3)
+    assert build.read_ccomp(path, 3.3) == pytest.approx(expected, rel=1e-8, abs=0)
+    assert build.read_ccomp(path, 3.3)[0] == pytest.approx(0.517e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("text", [

@@ -211,8 +211,8 @@ def test_out_edge_middle():
     falling = decks.vt_deck(corner, "falling", "* header")
     assert "pwl(0 0 1e-11 1.8)" in rising and "pwl(0 1.8 1e-11 0)" in falling
     for deck in (rising, falling):
-        assert "alter VFIXTURE dc = 0\ntran 1e-09 6e-07" in deck
-        assert "alter VFIXTURE dc = 3.3\ntran 1e-09 6e-07" in deck
+        assert "alter VFIXTURE dc = 0\ntran 1e-09 6e-07 0 4e-09\n" in deck
+        assert "alter VFIXTURE dc = 3.3\ntran 1e-09 6e-07 0 4e-09\n" in deck
     assert decks.EDGE_MIDDLE == pytest.approx(0.5 * 1e-11, abs=1e-24)
 
 

@@ -3,12 +3,15 @@
 # =============================================================================
 
 import csv
+import dataclasses
 import os
 import re
+import textwrap
 from pathlib import Path
 
 import numpy as np
 
+from handoffaudit import pending
 from handoffaudit.characterise import decks, runner, vi, vt
 from handoffaudit.ibis.model import (COLUMNS, Component, Corners, IbisFile,
                                      Model, Package, Pin, Ramp, Slope, ViTable,
@@ -19,8 +22,10 @@ from handoffaudit.kit.netlist import CELL
 BUILD = Path("build")
 NETLIST = BUILD / "netlist" / f"{CELL}.spice"
 IBIS_PATH = BUILD / "ibis" / "handoffaudit_gpiov2.ibs"
+MISSES = Path("signoff") / "misses.toml"
 MODEL_NAME = "gpio_dm110_fast"
 PIN_NAME = "PAD"
+NOTE_WIDTH = 78
 
 
 class BuildError(Exception):
@@ -207,8 +212,18 @@ def ramp(raw):
     return Ramp(dv_dt_r=slopes["rising"], dv_dt_f=slopes["falling"], r_load=decks.R_FIXTURE)
 
 
-def assemble(build=BUILD, package=None):
-    """Reference IBIS file from the raw tables of all three columns."""
+def assemble(build=BUILD, package=None, misses=MISSES):
+    """Reference IBIS file from the raw tables of all three columns.
+
+    misses is the misses file or a list of pending.Miss. A missed Min or
+    Max column is written as NA, and a Typ miss leaves the model out.
+    """
+    if isinstance(misses, (str, Path)):
+        try:
+            misses = pending.load_misses(misses)
+        except pending.PendingError as error:
+            raise BuildError(str(error)) from error
+    missed = {miss.column for miss in misses}
     corners = {column: kit_corners.load(column) for column in COLUMNS}
     vcc = {column: corners[column].vcc for column in COLUMNS}
     split_voltage = {}
@@ -236,21 +251,66 @@ def assemble(build=BUILD, package=None):
     model = Model(
         name=MODEL_NAME, model_type="3-state", polarity="Non-Inverting",
         enable="Active-Low",
-        c_comp=Corners(capacitance["typ"], capacitance["min"], capacitance["max"]).by_magnitude(),
+        c_comp=Corners(*(None if column in missed and column != "typ" else capacitance[column]
+                         for column in COLUMNS)).extremes(),
         voltage_range=Corners(vcc["typ"], vcc["min"], vcc["max"]),
         temperature_range=Corners(corners["typ"].temperature, corners["min"].temperature,
                                   corners["max"].temperature),
         pulldown=built["pulldown"], pullup=built["pullup"],
         gnd_clamp=built["gnd_clamp"], power_clamp=built["power_clamp"],
         ramp=ramp(raw), rising_waveforms=rising, falling_waveforms=falling)
+    for column in ("min", "max"):
+        if column in missed:
+            model = without_column(model, column)
+
+    # IBIS requires typ data, so a Typ miss cannot be written as NA
+    models = [] if "typ" in missed else [model]
     return IbisFile(
         ibis_ver="5.1", file_name=IBIS_PATH.name, file_rev="0.1",
         source="ngspice runs of the sky130 kit netlist\nof " + CELL,
-        notes=notes(package, corners),
+        notes=notes(package, corners, misses),
         components=[Component(name=CELL, manufacturer="SkyWater sky130 kit",
                               package=package or zero_package(),
-                              pins=[Pin(PIN_NAME, PIN_NAME, MODEL_NAME)])],
-        models=[model])
+                              pins=[Pin(PIN_NAME, PIN_NAME,
+                                        MODEL_NAME if models else "NC")])],
+        models=models)
+
+
+def blank(corners, column):
+    if corners is None:
+        return None
+    return dataclasses.replace(corners, **{column: None})
+
+
+def without_column(model, column):
+    """The model with one of its min and max columns written as NA."""
+    if column not in ("min", "max"):
+        raise BuildError(f"only the min and max columns can be NA, not {column!r}")
+    if model.extra or model.extra_parameters:
+        raise BuildError(f"model {model.name} holds kept text, whose {column} "
+                         "column cannot be set to NA")
+
+    def table(rows):
+        if rows is None:
+            return None
+        return ViTable(list(rows.voltage), [blank(point, column) for point in rows.current],
+                       rows.relative)
+
+    def wave(waveform):
+        return dataclasses.replace(
+            waveform, voltage=[blank(point, column) for point in waveform.voltage],
+            **{f"v_fixture_{column}": None})
+
+    ranges = ("c_comp", "voltage_range", "temperature_range", "pullup_reference",
+              "pulldown_reference", "power_clamp_reference", "gnd_clamp_reference")
+    changes = {name: blank(getattr(model, name), column) for name in ranges}
+    changes.update({name: table(getattr(model, name)) for name in vi.TABLES})
+    if model.ramp is not None:
+        changes["ramp"] = Ramp(blank(model.ramp.dv_dt_r, column),
+                               blank(model.ramp.dv_dt_f, column), model.ramp.r_load)
+    changes["rising_waveforms"] = [wave(item) for item in model.rising_waveforms]
+    changes["falling_waveforms"] = [wave(item) for item in model.falling_waveforms]
+    return dataclasses.replace(model, **changes)
 
 
 def load_package(path):
@@ -270,7 +330,7 @@ def load_package(path):
                              "three numbers (typ, min, max)")
         if any(value < 0 for value in triple):
             raise BuildError(f"package description {path}: {key} is negative")
-        values[key] = Corners(*(float(value) for value in triple)).by_magnitude()
+        values[key] = Corners(*(float(value) for value in triple)).extremes()
     unknown = sorted(set(data) - set(values))
     if unknown:
         raise BuildError(f"package description {path}: unknown keys {', '.join(unknown)}")
@@ -282,14 +342,34 @@ def zero_package():
     return Package(zero, zero, zero)
 
 
-def notes(package, corners):
+def notes(package, corners, misses=()):
     lines = [f"Model {MODEL_NAME}: DM[2:0] = 110, SLOW = 0."]
     for column in COLUMNS:
         corner = corners[column]
         lines.append(f"{column}: {corner.library} (VCCD {corner.vccd:.2f} V, "
                      f"VDDIO {corner.vddio:.2f} V)")
-    lines.append("C_comp and [Package] columns are ordered by magnitude.")
+    lines += wrap("C_comp and [Package] hold the typ corner's own value as typ, "
+                  "and the least and greatest of the corners written as min and max.")
     if package is None:
         lines += ["No package description was given, so [Package] is",
                   "zero and the die pad alone is modelled."]
+    for miss in sorted(misses, key=lambda item: (COLUMNS.index(item.column), item.row)):
+        measured = f"{miss.row} with an error of {miss.error:g} ({miss.reason})"
+        if miss.column == "typ":
+            lines += wrap(f"Model {MODEL_NAME} is left out and pin {PIN_NAME} is NC, "
+                          f"because its typ column missed {measured}.")
+        else:
+            lines += wrap(f"The {miss.column} column of model {MODEL_NAME} is NA "
+                          f"in every table and value, because it missed {measured}.")
     return "\n".join(lines)
+
+
+def wrap(text):
+    """Lines of at most NOTE_WIDTH characters, none opening with a keyword.
+
+    A [Notes] line that starts with '[' would read as a keyword, so a word
+    that starts with '[' is kept on the line of the word before it.
+    """
+    glued = re.sub(r" (?=\[)", "\0", text)
+    return [line.replace("\0", " ") for line in
+            textwrap.wrap(glued, NOTE_WIDTH, break_long_words=False, break_on_hyphens=False)]

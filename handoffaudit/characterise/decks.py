@@ -53,8 +53,12 @@ def volts(value):
     return f"{value:.6g}"
 
 
-def pad_state(corner, state, out_source=None):
-    """Supplies, drive mode, data and held pins for one pad state."""
+def pad_state(corner, state, out_source=None, inp_dis=0):
+    """Supplies, drive mode, data and held pins for one pad state.
+
+    inp_dis is the logic level of INP_DIS, low in the held state of the
+    kit's OUT to PAD tables.
+    """
     levels = STATES[state]
     vccd = corner.vccd
     if out_source is None:
@@ -65,7 +69,8 @@ def pad_state(corner, state, out_source=None):
         vdda=volts(corner.vdda), vswitch=volts(corner.vswitch),
         dm2=volts(DRIVE_MODE[0] * vccd), dm1=volts(DRIVE_MODE[1] * vccd),
         dm0=volts(DRIVE_MODE[2] * vccd), slow="0",
-        oe_n=volts(levels["oe_n"] * vccd), out_source=out_source)
+        oe_n=volts(levels["oe_n"] * vccd), inp_dis=volts(inp_dis * vccd),
+        out_source=out_source)
 
 
 # -----------------------------------------------------------------------------
@@ -113,9 +118,12 @@ def dc_deck(corner, header):
         for name, start, stop, step in sweep_segments(corner.vcc):
             lines.append(f"dc VPAD {volts(start)} {volts(stop)} {volts(step)}")
             lines.append(f"wrdata vi_{state}_{name}.txt -i(VPAD)")
+    # The input buffer's Schmitt trigger draws a charge spike near its trip
+    # points, which an AC bias point can land on, so C_comp is taken with
+    # the buffer disabled.
     out, oe_n = state_levels(corner, "off")
     lines += ["* C_comp", f"alter VOUT dc = {volts(out)}", f"alter VOE_N dc = {volts(oe_n)}",
-              "set appendwrite"]
+              f"alter VINP_DIS dc = {volts(corner.vccd)}", "set appendwrite"]
     for bias in ccomp_biases(corner.vcc):
         lines.append(f"alter VPAD dc = {volts(bias)}")
         lines.append(f"ac lin 1 {CCOMP_FREQUENCY:g} {CCOMP_FREQUENCY:g}")
@@ -129,7 +137,7 @@ def ccomp_ramp_deck(corner, header, start, stop, rise=20e-9, step=20e-12):
     """Driver-off pin ramp whose charge over swing is a second C_comp figure."""
     return template("ccomp_ramp.sp").substitute(
         column=corner.column, header=header, temp=volts(corner.temperature),
-        state=pad_state(corner, "off"), start=volts(start), stop=volts(stop),
+        state=pad_state(corner, "off", inp_dis=1), start=volts(start), stop=volts(stop),
         rise=f"{rise:g}", step=f"{step:g}")
 
 
@@ -137,13 +145,23 @@ def ccomp_ramp_deck(corner, header, start, stop, rise=20e-9, step=20e-12):
 # Edges
 # -----------------------------------------------------------------------------
 
-# OUT edge of the V-t runs: 10 ps from t = 0, the kit tables' first input
-# transition. Table time 0 is the edge's 50% point.
+# OUT edge of the V-t runs: 10 ps from 0 to 100%, starting at t = 0.
+# Table time 0 is the edge's 50% point.
 EDGE_TIME = 10e-12
 EDGE_MIDDLE = EDGE_TIME / 2
-VT_STEP = 1e-9
-VT_STOP = 600e-9
 R_FIXTURE = 50.0
+
+# V-t transient: tstep, stop time, step limit (tmax) and tolerances
+VT_STEP   = 1e-9
+VT_STOP   = 600e-9
+VT_LIMIT  = 4e-9
+VT_TRTOL  = 1
+VT_RELTOL = 1e-4
+VT_ABSTOL = 1e-10
+
+# Convergence rerun
+TIGHT_DIVISOR = 4
+TIGHT_TRTOL   = 1
 
 
 # name, edge, fixture
@@ -163,12 +181,25 @@ def vt_outputs(edge):
     return [f"vt_{name}.txt" for name, kind, _ in EDGES if kind == edge]
 
 
-def vt_deck(corner, edge, header):
+def vt_settings(tight=False):
+    """Step limit and trtol of the V-t runs, or of their convergence rerun."""
+    if tight:
+        return VT_LIMIT / TIGHT_DIVISOR, TIGHT_TRTOL
+    return VT_LIMIT, VT_TRTOL
+
+
+def vt_options(tight=False):
+    _, trtol = vt_settings(tight)
+    return f"klu trtol={trtol:g} reltol={VT_RELTOL:g} abstol={VT_ABSTOL:g}"
+
+
+def vt_deck(corner, edge, header, tight=False):
     """The OUT edge of one direction into both fixtures, in one run.
 
     The fixture changes between the two analyses and the OUT source does
     not, because an operating point after altering a pwl source failed.
     """
+    limit, _ = vt_settings(tight)
     start, end = (0.0, corner.vccd) if edge == "rising" else (corner.vccd, 0.0)
     lines = []
     for name, kind, fixture in EDGES:
@@ -176,7 +207,7 @@ def vt_deck(corner, edge, header):
             continue
         lines += [f"* {name}",
                   f"alter VFIXTURE dc = {volts(fixture_voltage(corner, fixture))}",
-                  f"tran {VT_STEP:g} {VT_STOP:g}",
+                  f"tran {VT_STEP:g} {VT_STOP:g} 0 {limit:g}",
                   f"wrdata vt_{name}.txt v(pad)"]
     out_source = (f"VOUT     out      0  pwl(0 {volts(start)} {EDGE_TIME:g} "
                   f"{volts(end)})")
@@ -184,4 +215,5 @@ def vt_deck(corner, edge, header):
         edge=edge, r_fixture=f"{R_FIXTURE:g}", column=corner.column, header=header,
         temp=volts(corner.temperature),
         state=pad_state(corner, "low", out_source=out_source),
+        options=vt_options(tight),
         analyses="\n".join(lines))

@@ -7,7 +7,7 @@ import numpy as np
 from handoffaudit.characterise import decks
 from handoffaudit.characterise.vi import TableError, read_numbers, select_rows
 
-# Settling: within 0.1% of the swing for 20 samples (about 20 ns in the tail)
+# Settling: within 0.1% of the swing for 20 samples
 SETTLE_FRACTION = 1e-3
 SETTLE_SAMPLES = 20
 

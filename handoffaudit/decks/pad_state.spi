@@ -28,7 +28,7 @@ VHLD_H_N          hld_h_n          0  ${vddio}
 VENABLE_VDDA_H    enable_vdda_h    0  ${vddio}
 VENABLE_VSWITCH_H enable_vswitch_h 0  ${vddio}
 VENABLE_VDDIO     enable_vddio     0  ${vcchib}
-VINP_DIS          inp_dis          0  0
+VINP_DIS          inp_dis          0  ${inp_dis}
 VHLD_OVR          hld_ovr          0  0
 VENABLE_INP_H     enable_inp_h     0  0
 VIB_MODE_SEL      ib_mode_sel      0  0

@@ -29,6 +29,19 @@ class Corners(Generic[Value]):
     def present(self):
         return [value for value in self.values() if value is not None]
 
+    def extremes(self):
+        """typ kept, min the least and max the greatest of the columns given.
+
+        A column that is NA stays NA and takes no part in the least and
+        greatest, so Min <= Typ <= Max holds and typ is never replaced.
+        """
+        if self.typ is None:
+            raise ValueError("NA (None) in the typ column")
+        present = self.present()
+        return Corners(self.typ,
+                       None if self.min is None else min(present),
+                       None if self.max is None else max(present))
+
     def by_magnitude(self):
         """Same values sorted so that min <= typ <= max (NA kept as typ)."""
         present = sorted(self.present())
