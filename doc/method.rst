@@ -121,6 +121,8 @@ A post-processing step writes ``build/netlist/sky130_fd_io__top_gpiov2_extracted
      - A metal resistor narrower than its layer's least drawn width (0.14 um on metal 1) is a sliver of the resistor marker and is dropped.
    * - fingers
      - MOS fingers of one model, w and l on the same nets, with drain and source either way round, become one device with m. Its ad, as, pd and ps are the finger average, so every junction total is kept. This halves the time that ngspice spends expanding the kit's device subcircuits.
+   * - capacitors
+     - A capacitor that Magic writes as 0 is dropped, and the rest are sorted by their nets, because Magic's own order changes from run to run.
    * - floating
      - A net that touches only capacitors is tied to VSSD through 1 Tohm, because ngspice finds no DC solution for it. With a few fF on each such net the tie's time constant is near 1 ms.
    * - ports

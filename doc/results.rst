@@ -265,12 +265,14 @@ Run X1 extracted the pad in about 30 s (6 s for the flat copy and 25 s in Magic)
      - 4, each 0.02 um wide on metal 1
    * - MOS fingers merged
      - 1799 fingers into 961 devices
+   * - capacitors written as 0 by Magic and dropped
+     - 7,681
    * - floating nets tied
-     - 228
-   * - capacitors kept
-     - 18,918
+     - 150
+   * - capacitors kept, sorted by their nets
+     - 11,237
 
-The netlist holds its checks as the table below gives them. The pin capacitance is the driver-off charge over a ramp from 0 V to Vcc with INP_DIS high, from run K2.
+Magic writes its coupling capacitors in a different order in each run, so they are sorted, and two extractions then give the same bytes. Run K2 used the netlist from before the zero-valued capacitors were dropped and the order was fixed, which holds the same circuit. The netlist holds its checks as the table below gives them. The pin capacitance is the driver-off charge over a ramp from 0 V to Vcc with INP_DIS high, from run K2.
 
 .. list-table::
    :header-rows: 1

@@ -361,4 +361,24 @@ def test_kept_magic_output_builds_the_committed_netlist(tmp_path):
     for path in (output.netlist, output.ext):
         assert path.is_file(), f"{path} is missing; run python -m handoffaudit netlist --extracted"
     text, _ = extract.postprocess(output.netlist.read_text(), output.ext.read_text(), plain_ports())
-    assert text == extracted_text()
+    built, committed = text.splitlines(), extracted_text().splitlines()
+    first = next((index for index, (mine, theirs) in enumerate(zip(built, committed))
+                  if mine != theirs), min(len(built), len(committed)))
+    assert built == committed, (f"line {first + 1} differs: "
+                                f"{(built + [''])[first]!r} against {(committed + [''])[first]!r}")
+
+
+def test_capacitors_sorted_and_zero_dropped():
+    text = MAGIC_TEXT.replace("C0 PAD FLOAT 1f\nC1 FLOAT VSS 2f\n",
+                              "C0 VSS FLOAT 2f\nC1 PAD FLOAT 1f\nC2 PAD VSS 0\nC3 PAD VSS -0\n")
+    result, edits = extract.postprocess(text, EDGES, ["VDD", "PAD", "VSS"], cell="top")
+    assert edits.zero == 2
+    capacitors = [line for line in result.splitlines() if line.startswith("C")]
+    assert capacitors == ["C0 FLOAT PAD 1f", "C1 FLOAT VSS 2f"]
+
+
+@pytest.mark.parametrize("value", ["1x", "-2f", "f"])
+def test_garbled_or_negative_capacitance_fails(value):
+    text = MAGIC_TEXT.replace("C1 FLOAT VSS 2f", f"C1 FLOAT VSS {value}")
+    with pytest.raises(ExtractionError, match="capacitance"):
+        extract.postprocess(text, EDGES, ["VDD", "PAD", "VSS"], cell="top")

@@ -197,6 +197,7 @@ class Edits:
     shorted: dict = field(default_factory=dict)
     slivers: list = field(default_factory=list)
     floating: int = 0
+    zero: int = 0
     fingers: tuple = (0, 0)
 
 
@@ -290,8 +291,46 @@ def postprocess(magic_text, ext_text, plain_ports, cell=CELL):
     if edits.esd == 0:
         raise ExtractionError("the ESD device to substitute was not found in the layout")
     body = merge_fingers(body, edits)
+    body = order_capacitors(body, edits)
     body += tie_floating(body, plain_ports, edits)
     return render(cell, plain_ports, body, edits), edits
+
+
+CAPACITANCE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpa]?)$")
+CAPACITANCE_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "": 1.0}
+
+
+def capacitance(word):
+    match = CAPACITANCE.match(word)
+    if not match:
+        raise ExtractionError(f"unparsed capacitance {word!r}")
+    return float(match.group(1)) * CAPACITANCE_SCALE[match.group(2)]
+
+
+def order_capacitors(body, edits):
+    """Capacitors without the zero ones, in a fixed order.
+
+    Magic writes its coupling capacitors in the order of its hash tables,
+    which changes from run to run, so they are sorted by their nets to make
+    the netlist the same bytes for the same layout.
+    """
+    others = []
+    capacitors = []
+    for line in body:
+        words = line.split()
+        if words[0][0].upper() != "C":
+            others.append(line)
+            continue
+        value = capacitance(words[3])
+        if value == 0:
+            edits.zero += 1
+            continue
+        if value < 0:
+            raise ExtractionError(f"negative capacitance: {line}")
+        capacitors.append((tuple(sorted(words[1:3])), words[3]))
+    capacitors.sort()
+    return others + [f"C{index} {first} {second} {value}"
+                     for index, ((first, second), value) in enumerate(capacitors)]
 
 
 def merge_fingers(body, edits):
@@ -416,6 +455,9 @@ def render(cell, ports, body, edits):
     for name, model, width in edits.slivers:
         header.append(f"* dropped: {name} {model} of w = {width:g} um, a sliver of the")
         header.append("*   resistor marker below the layer's least width")
+    if edits.zero:
+        header.append(f"* dropped: {edits.zero} capacitors that Magic wrote as 0")
+    header.append("* sorted: capacitors by their nets, because Magic's order changes per run")
     if edits.fingers[0] != edits.fingers[1]:
         header += [
             f"* merged: {edits.fingers[0]} MOS fingers into {edits.fingers[1]} devices with m.",
