@@ -22,6 +22,7 @@ reference: netlist
 
 check: reference
 	$(PYTHON) -m handoffaudit check $(IBIS)
+	$(PYTHON) tests/cases/handed_gpiov2.py $(IBIS) build/audit/handed_gpiov2.ibs && $(PYTHON) -m handoffaudit audit build/audit/handed_gpiov2.ibs --reference $(IBIS) --expect tests/cases/handed_gpiov2.expect
 
 test: check unit signoff
 

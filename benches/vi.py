@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from handoffaudit import report
 from handoffaudit.characterise import decks, runner, vi
 from handoffaudit.characterise.build import IBIS_PATH, MODEL_NAME
 from handoffaudit.ibis import read_file
@@ -213,6 +214,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["table", "table_v", "pin_v", "table_a", "reference_a", "error_pct"])
         writer.writerows(rows)
+    report.vi_histogram(rows, corner.column)
     worst = max(rows, key=lambda row: row[5])
     print(f"# worst point: [{worst[0]}] at table voltage {worst[1]:.4g} V, "
           f"{worst[3]:.6g} A against {worst[4]:.6g} A", file=sys.stderr)
@@ -222,6 +224,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, runner.RunError, kit_corners.CornerError, OSError) as error:
+    except (BenchError, runner.RunError, kit_corners.CornerError, report.ReportError,
+            OSError) as error:
         print(f"vi bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -111,6 +111,18 @@ The faults below were found while the design was built, and each was fixed as th
      - The ``vi`` bench keyed its cache by a deck that named the signoff run's folder, so every planted fault ran the reference again at all three corners.
      - The key replaces those paths by fixed names and hashes the header and netlist text instead.
      - ``tests/test_runner.py`` (the key ignores the copy's path and follows the netlist's text).
+   * - B4
+     - Magic's own flatten of the pad kept the labels of the bus overlay's subcells and attached a VDDIO label to the substrate, which shorted VDDIO to VSSD in the extracted netlist. With ``extract no all`` and only capacitance, coupling and adjust turned on, Magic wrote capacitances about 100 times too large (176 pF of wiring on PAD), while its default options give 0.58 pF.
+     - KLayout writes a flat copy that keeps only the top cell's labels, and Magic extracts it with its default options.
+     - The LVS of ``python -m handoffaudit netlist --extracted`` (each port matched by name) and the low-voltage pin capacitances of ``doc/results.rst`` section 7, which agree with the kit Liberty within 14%.
+   * - B5
+     - Magic writes its coupling capacitors in the order of its hash tables, so two extractions of one layout differed in 18,000 lines and the ``[[rebuilt]]`` check of the extracted netlist failed on a clean clone.
+     - Capacitors that Magic writes as 0 are dropped and the rest are sorted by their nets.
+     - ``tests/test_extract.py`` (the kept Magic output rebuilds the committed netlist line for line) and the ``[[rebuilt]]`` entry.
+   * - B6
+     - The corner-order rule flagged the reference's own ``[Pullup]`` at table voltages of -1.25 to -0.78 V (pin above Vcc), where each column's on-state current less its off-state current has a hump at that column's own clamp knee, so Min was stronger than Typ and Max by up to 30%.
+     - The weak-to-strong order of ``[Pulldown]`` and ``[Pullup]`` is judged between the rails of every column (table axis 0 V to the least Vcc), where the tables describe the drivers. Beyond the rails the tables mix the drivers' reverse conduction with the clamps, whose corner order follows the junctions.
+     - ``tests/test_rules.py`` (the reference gives no error, a reversal just inside the rails is found and one outside is not).
 
 4. Review of the move to the extracted pad
 ------------------------------------------

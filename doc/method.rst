@@ -151,3 +151,79 @@ Four checks, each independent of the post-processing code, hold the extracted ne
      - 1.35 times either way
 
 The committed copy ``tests/cases/sky130_fd_io__top_gpiov2_extracted.spice`` is held equal to the built one by a ``[[rebuilt]]`` entry of the signoff configuration.
+
+8. Transient solver
+-------------------
+
+``handoffaudit.solver`` plays one column of an IBIS ``[Model]`` into a load. The die node carries the four V-I tables, scaled by Ku and Kd, and C_comp, and R_pkg and L_pkg lie in series to the pin, where C_pkg is placed. Tables are linear between their points and past their ends. Ku and Kd come from the two waveforms of each edge by a 2 by 2 solve at each time of the tables, with the C_comp current taken out. A model with one waveform per edge uses Ku + Kd = 1, a model with only ``[Ramp]`` uses a linear ramp, and an Open_drain model solves Kd alone. The solve refuses a waveform with C_fixture, L_fixture, R_dut, L_dut or C_dut, and a pair of fixtures whose two equations are nearly the same.
+
+The loads are a resistor to a termination voltage, a capacitor, and an ideal line (Td, Zo) with a resistor, a capacitor or nothing at its far end. The solver steps at 1 ps with the trapezoidal rule and Newton iteration, at most 50 iterations a step, and a step that does not converge stops the run. The line is solved by the method of characteristics with linear interpolation in its delay history. Past the tables' last point the step may grow, up to a tenth of the line delay. The same model and load are written as an ngspice deck of B sources with ``pwl`` tables, Ku and Kd as PWL sources, and a T line, which is the second simulation of the ``solver`` bench. ``python -m handoffaudit play`` writes one playback as CSV and PNG.
+
+9. Timing bench
+---------------
+
+The ``timing`` bench holds the IBIS playback to the transistor pad of the signoff netlist at each corner. One ngspice process drives OUT with the 10 ps edge of the V-t runs, rising and then falling, into the four loads below. Each load sits behind a switch of 1 mohm closed and 1 Tohm open, so that one load is in use at a time, and the open switches add less than 55 pA at 11 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Load
+     - Window (ns)
+     - Measured at
+   * - 33 ohm to VDDIO / 2
+     - 300
+     - pin
+   * - 10 pF
+     - 100
+     - pin
+   * - 50 ohm line, Td 0.4 ns, open with 2 pF
+     - 150
+     - far end
+   * - 65 ohm line, Td 1 ns, 10 pF
+     - 150
+     - far end
+
+The step limit is 0.4 ns, the shortest line delay. ngspice's T lines take ``abs = 1e6``, because with the default a line in use stopped the run with "timestep too small" 8 to 100 ns after the edge. A run must stay within 0.1% of its swing of its final value over the last 50 ns of its window, or it is an error. t50 is the time of the 50% level after the OUT edge's 50% point, which is also table time 0 of the waveforms, and t2080 is the 20 to 80% time, both on the levels of the start and the settled end. The figures are 100 |IBIS - pad| / pad, the worst over the loads and edges.
+
+10. QA rules and audit
+----------------------
+
+``python -m handoffaudit check FILE`` runs the rules of the table below on every model. A rule that cannot run gives an error finding, and the command exits 1 on any error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Rule
+     - Check
+     - Limit and severity
+   * - corner order
+     - ``[Pulldown]`` and ``[Pullup]`` with Min the weak and Max the strong column, between the rails of every column (table axis 0 V to the least Vcc). Clamps and ``[Ramp]`` are never judged by column order.
+     - larger of 2% and 0.1 mA, error
+   * - magnitude order
+     - C_comp, ``[Package]`` R, L and C, ``[Voltage Range]``
+     - Min <= Typ <= Max, error
+   * - Ro and Rs
+     - least-squares slope from 0 to 0.1 V on the table axis, and Rs = Z0 - Ro for the Z0 given (default 50 ohm). V / I at full swing is reported apart.
+     - note
+   * - ramp match
+     - ``[Ramp]`` dt against the 20 to 80% time of the waveform into the same fixture
+     - 5%, error
+   * - L and C range
+     - L = Td Zo and C = Td / Zo by magnitude, then the effective Td and Zo over every combination, against the corners given with ``--line``
+     - no wider, error
+   * - end points
+     - first and last waveform points against the DC load line of the V-I tables
+     - 2% of the swing, error
+   * - edge direction
+     - a rising waveform ends above its start, a falling one below
+     - error
+   * - monotonic
+     - current into the pin rising with pin voltage, after ``[Pullup]`` is converted to pin voltage
+     - note
+   * - waveform length
+     - the last time of each table against the period of the fastest ``--toggle-rate``
+     - note
+
+``python -m handoffaudit audit HANDED --reference REF`` compares a handed-over file with the reference, keyword by keyword and column by column. V-I tables are compared in pin voltage at the reference's rows and interval midpoints inside each column's -Vcc to 2 Vcc, to 2% or 0.1 mA, and C_comp to 5%. Waveforms are played by the solver into the four loads of the timing bench, one 50% offset per column and edge group is removed and reported as a note, and the 50% and 20 to 80% times are then held to 5%. The audit does not judge absolute delay. Where the pattern is clear the action names it: exchanged min and max columns, C_comp 1000 times off, ``[Pullup]`` written against pin voltage, exchanged rising and falling waveforms, or a driver weaker than the reference by a stated percentage.

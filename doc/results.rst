@@ -4,7 +4,7 @@ Results
 1. Runs
 -------
 
-Every figure below comes from one of the runs listed here. The runs were made on the development machine (8 cores), on the kit netlist of ``sky130_fd_io__top_gpiov2`` with the one ESD substitution, at the three kit corners of the model.
+Every figure below comes from one of the runs listed here. The runs were made on the development machine (8 cores) at the three kit corners of the model. Unless a row says otherwise, the netlist is the kit's schematic netlist of ``sky130_fd_io__top_gpiov2`` with the one ESD substitution.
 
 .. list-table::
    :header-rows: 1
@@ -13,21 +13,12 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - Run
      - Command
      - Scope
-   * - B1
-     - ``make``, in two passes, the second of which took the DC runs of the first from ``build/cache``
-     - netlist copy, three ngspice runs per corner (DC and AC, rising edges, falling edges), the IBIS file and the end-point check
-   * - S1
-     - ``signoff run signoff/gpio.toml`` after B1
-     - the ``vi`` bench at three corners on the fixture netlist, the rebuilt netlist, the lock and the three planted faults
-   * - T1
-     - ``python3 -m pytest -q tests`` after B1
-     - unit tests, the reference build checks and the C_comp ramp run
+   * - B2
+     - ``taskset -c 2-7 make test JOBS=6``, whose V-t runs came from ``build/cache`` of run C1
+     - netlist copy and extraction, three ngspice runs per corner (DC and AC, rising edges, falling edges), the IBIS file, ``check``, the audit of the handed-over sample, the unit tests and ``signoff run``
    * - E1
      - the tt DC deck cut to one segment from 0 to -2 V in 50 mV steps, run with and without ``set ngbehavior=hsa`` in its start-up file
      - the cause of the gmin stepping in design review item R5
-   * - E2
-     - the V-t decks run with 10 ps steps over 12 ns, with 100 ps steps over 300 ns, with trtol of 1, 2 and 3 over 300 ns, and with abstol of 1 pA and 100 pA over 600 ns
-     - the step control of the V-t runs
    * - X1
      - ``python -m handoffaudit netlist --extracted``
      - Magic extraction of the kit layout, post-processing, LVS, PAD junction area and port order
@@ -38,16 +29,19 @@ Every figure below comes from one of the runs listed here. The runs were made on
      - ``python -m handoffaudit study --netlist build/netlist/sky130_fd_io__top_gpiov2_extracted.spice --label extracted``
      - the same study of the extracted netlist of run X1
    * - C1
-     - ``python3 -m handoffaudit.characterise.convergence --netlist NETLIST --columns typ,min,max`` on the plain and on the extracted netlist, with the V-t options of section 9, and the same check of the options of run B1 on the plain netlist
+     - ``python3 -m handoffaudit.characterise.convergence --netlist NETLIST --columns typ,min,max`` on the plain and on the extracted netlist, with the V-t options of section 9, and the same check of the earlier options (``tran 1n 600n``, trtol = 3) on the plain netlist
      - the convergence rule of the V-t runs
    * - E3
      - an AC run at 1 MHz of the OUT and OE_N pins at tt, on both netlists, from a deck written for the purpose and not kept in the repository
      - the low-voltage pin capacitances
+   * - CI1
+     - ``.ci/run`` on a clean clone of commit 7938da4 with an empty HOME, held to cores 0 and 1 by ``taskset``, while other ngspice runs used the machine
+     - the budget of section 10
 
 2. V-I tables
 -------------
 
-The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B1, and the ``vi_error_pct`` figure of run S1. The figure is 100 |dI| / max(|I|, 5 mA) at the midpoint of every interval of every table, against a fresh DC run of the fixture netlist, and its limit is 2.
+The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B2, and the ``vi_error_pct`` figure of run B2's signoff. The figure is 100 |dI| / max(|I|, 5 mA) at the midpoint of every interval of every table, against a fresh DC run of the fixture netlist, and its limit is 2.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +72,7 @@ The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B
      - 44
      - 44
      - 100
-   * - ``vi_error_pct`` (S1)
+   * - ``vi_error_pct``
      - 1.07
      - 1.01
      - 1.05
@@ -89,29 +83,12 @@ The three columns of a table share one voltage axis from -5.5 to 11 V, so the ro
 3. Clamp order
 --------------
 
-The off-state current at a pin voltage of -0.8 V is given below from run B1. It shows that the GND clamp of this pad is set by the drivers' channels, which conduct more at the ff corner than at the ss corner, and not by a junction whose current rises with temperature.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Item
-     - Typ
-     - Min
-     - Max
-   * - Off current at -0.8 V (mA)
-     - -110.7
-     - -9.83
-     - -286.2
-   * - ``[Pulldown]`` at 1.0 V (mA)
-     - 61.37
-     - 41.89
-     - 121.6
+The off-state current at a pin voltage of -0.8 V (run K1) is -110.7 mA at tt, -9.83 mA at ss and -286.2 mA at ff. On the plain netlist the GND clamp is set by the drivers' channels, which conduct more at the ff corner than at the ss corner. The extracted netlist, whose drain junctions conduct too, gives the reverse order (section 8), so no rule judges clamps by column order.
 
 4. C_comp
 ---------
 
-C_comp is the charge over swing from 0 V to Vcc with the driver off, taken from the AC run at 1 MHz at 11 bias points (run B1). The columns are written by magnitude, so the tt corner's value lands in the Max column. The kit Liberty gives the PAD pin 1.117 pF (tt), 1.163 pF (ss) and 1.048 pF (ff). That figure is not compared here, because the way it was taken is not stated in the kit.
+C_comp is the charge over swing from 0 V to Vcc with the driver off and the input buffer disabled (INP_DIS high), from the AC run at 1 MHz at 11 bias points (run B2). The typ column holds the tt corner's own value, the min column the least and the max column the greatest of the three corners. The kit Liberty gives the PAD pin 1.117 pF (tt), 1.163 pF (ss) and 1.048 pF (ff). That figure is compared with the extracted netlist's in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -121,21 +98,21 @@ C_comp is the charge over swing from 0 V to Vcc with the driver off, taken from 
      - tt corner
      - ss corner
      - ff corner
-   * - C_comp (pF, B1)
-     - 0.6122
-     - 0.5748
-     - 0.5872
+   * - C_comp (pF, B2)
+     - 0.5726
+     - 0.5690
+     - 0.5754
    * - IBIS column
-     - Max
-     - Min
      - Typ
+     - Min
+     - Max
 
-As a second simulation, a driver-off ramp of the pin from 0 V to 3.3 V in 20 ns at the tt corner gives 0.614 pF as charge over swing (run T1), 0.3% from the AC figure. The unit test holds the two within 5%.
+As a second simulation, a driver-off ramp of the pin from 0 V to Vcc in 20 ns gives 0.5919, 0.5793 and 0.6001 pF as charge over swing (run K1), 3.4%, 1.8% and 4.3% above the AC figures. The unit test holds the two within 5% at tt. With the input buffer enabled, one AC bias point at 1.32 V gave 0.911 and 0.562 pF in two otherwise equal runs of the study deck while run K1 was prepared, because the Schmitt trigger draws a charge spike near its trip point, which is why the buffer is disabled.
 
 5. Waveforms and [Ramp]
 -----------------------
 
-Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground or to the column's Vcc, with time 0 at the edge's 50% point. The pad's drive keeps growing for about 150 ns after the edge, so every run covers 600 ns, and each table ends once the pad has stayed within 0.1% of its swing for 20 samples. The table below gives the points kept in each table (within 0.5% of the swing of the run) and its last time, from run B1.
+Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground or to the column's Vcc, with time 0 at the edge's 50% point. The pad's drive keeps growing for about 150 ns after the edge, so every run covers 600 ns, and each table ends once the pad has stayed within 0.1% of its swing for 20 samples. The table below gives the points kept in each table (within 0.5% of the swing of the run) and its last time, from run B2.
 
 .. list-table::
    :header-rows: 1
@@ -145,19 +122,19 @@ Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground o
      - Points
      - Last time (ns)
    * - ``[Rising Waveform]``, 50 ohm to 0 V
-     - 44
-     - 202.2
+     - 42
+     - 261.3
    * - ``[Rising Waveform]``, 50 ohm to Vcc
-     - 30
-     - 20.5
+     - 27
+     - 12.7
    * - ``[Falling Waveform]``, 50 ohm to 0 V
-     - 30
-     - 23.7
+     - 29
+     - 11.2
    * - ``[Falling Waveform]``, 50 ohm to Vcc
-     - 38
-     - 276.8
+     - 33
+     - 335.9
 
-The ``[Ramp]`` entries of run B1 are given below as the 20 to 80% time of the swing into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
+The ``[Ramp]`` entries of run B2 are given below as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
 
 .. list-table::
    :header-rows: 1
@@ -168,24 +145,20 @@ The ``[Ramp]`` entries of run B1 are given below as the 20 to 80% time of the sw
      - Min
      - Max
    * - dV/dt_r (V/ns)
-     - 0.908/1.728
-     - 0.664/2.238
+     - 0.908/1.928
+     - 0.664/2.223
      - 2.172/8.616
    * - dV/dt_f (V/ns)
-     - 1.544/5.600
-     - 1.229/11.12
-     - 2.863/6.190
+     - 1.544/5.593
+     - 1.229/11.455
+     - 2.863/6.184
 
-The rising edge at the ff corner reaches half of its swing 2 ns after the OUT edge and then rises slowly, to 80% at 10 ns and 95% at 20 ns. Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. The waveform tables carry the whole edge, and the cause of the slow part within the pad was not looked for.
-
-Every waveform's first and last points lie within 0.26% of the swing of the DC load-line intersection of the V-I tables and the fixture (run B1, ``python -m handoffaudit check``), against a limit of 2%.
-
-In run E2 the 50% time of the typ rising edge into 50 ohm to ground was 2.716 ns with 10 ps steps and 2.738 ns with trtol = 3, and the two waveforms differed by at most 1.3% of the swing. The 80% level of that edge lies where the voltage moves by about 30 mV per ns, so its 20 to 80% time moved from 1.94 ns to 1.73 ns between the two runs.
+The rising edge at the ff corner reaches half of its swing 2 ns after the OUT edge and then rises slowly, to 80% at 10 ns and 95% at 20 ns. Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every waveform's first and last points lie within 0.26% of the swing of the DC load-line intersection of the V-I tables and the fixture (run B2, ``python -m handoffaudit check``), against a limit of 2%.
 
 6. Run time
 -----------
 
-The ngspice analysis time of each run of B1 is given below, from the ``rusage`` report in its log, with the count of gmin-stepping starts. Each ngspice process also spends about 50 s reading the kit models and expanding the pad's 1258 devices before it solves anything.
+The ngspice analysis time of each DC run of B2 is given below, from the ``rusage`` report in its log, with the count of gmin-stepping starts. The V-t runs came from the cache of run C1, where each took 23 to 33 s of analysis. Each ngspice process of the plain netlist also spends about 50 s reading the kit models and expanding the pad's devices before it solves anything.
 
 .. list-table::
    :header-rows: 1
@@ -199,50 +172,12 @@ The ngspice analysis time of each run of B1 is given below, from the ``rusage`` 
      - gmin starts (typ, min, max)
    * - dc (three V-I states and C_comp)
      - 2603
-     - 149.0
-     - 129.3
-     - 251.8
+     - 144.3
+     - 126.0
+     - 262.6
      - 26, 27, 50
-   * - vt_rising
-     - 1339 to 1382
-     - 37.1
-     - 39.4
-     - 43.9
-     - 2, 2, 2
-   * - vt_falling
-     - 1336 to 1399
-     - 36.4
-     - 38.3
-     - 40.8
-     - 2, 2, 2
 
-The time per DC point is about 0.05 s at the tt and ss corners and 0.09 s at the ff corner. Each DC sweep segment starts from a cold operating point, and there are 12 of them and 11 C_comp points in the dc run. The gmin stepping at every point that design review item R5 reported comes from the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. In run E1 the tt sweep with that setting stepped gmin 41 times in 41 points and took 77 s of analysis, against one start and 4.6 s without it. The currents of the two differed by at most 9.4 uA, which is 0.043% of max(|I|, 5 mA). The project's runs leave that setting out.
-
-The CPU time of one CI run is estimated from these figures as about 62 minutes: 20 for the build, 11 for each of the three ``vi`` bench passes that run ngspice (the clean run and the ``pullup_vs_pin`` and ``pulldown_length`` faults), 6 for the Typ rebuild of ``pulldown_length``, and 3 for the unit tests and installs. The ``pulldown_min_max`` fault changes no table axis, so its bench runs come from the cache. On 2 cores that is about 31 minutes, against the limit of 60.
-
-Two runs of ``.ci/run`` on clean clones of the same commit, with an empty HOME, were held to cores of the development machine by ``taskset``. Both ended with SIGNOFF PASS, and their figures are given below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Cores
-     - Wall (min)
-     - CPU (min)
-     - signoff spec (s)
-     - signoff faults (s)
-   * - 6
-     - 23.4
-     - 67.7
-     - 317
-     - 634
-   * - 2
-     - 43.4
-     - 66.3
-     - 462
-     - 1409
-
-The 2-core run took longer than CPU time over two because the three faults and the three corners of each bench pass run side by side as single-threaded processes, and the last of them, the ff corner of the ``pulldown_length`` bench, ran for about 5 minutes alone.
+The gmin stepping at every point that design review item R5 reported comes from the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. In run E1 the tt sweep with that setting stepped gmin 41 times in 41 points and took 77 s of analysis, against one start and 4.6 s without it. The currents of the two differed by at most 9.4 uA, which is 0.043% of max(|I|, 5 mA). The project's runs leave that setting out.
 
 7. Extracted netlist
 --------------------
@@ -478,3 +413,105 @@ A V-t run is converged when a rerun with a four times smaller step limit and trt
 The cause of the miss was reltol and not the step limit. The 80% point of the rising edge into 50 ohm to ground lies on a knee that climbs about 2% of the swing per ns, where a shift of 0.1% of the swing moves the 20 to 80% time by about 3%. With reltol = 1e-4 the tt rising 20 to 80% time on the plain netlist stays between 1.9280 and 1.9292 ns for step limits from 8 ns down to 62.5 ps. Note that a rerun at a four times smaller step limit refines nothing where the error control already keeps the steps below it: with the default reltol and a 1 ns limit the rule passed by 0.01%, while a 62.5 ps rerun moved the same time by 2%. The chosen options were therefore also held to reruns 16 and 64 times finer on the plain netlist, within 0.09%.
 
 The study decks of section 8 use the default reltol, and their convergence was checked at loads 1, 5 and 7 with a four times smaller step and trtol = 1 at tt and ff on the plain netlist, within 0.57% on every time. That check does not refine reltol, so it carries the blind spot above.
+
+10. Budget
+----------
+
+Run CI1, on a clean clone of the extracted-netlist step held to 2 cores by ``taskset`` while other runs used the machine, took 45.9 minutes of wall time and 68.9 minutes of CPU. Its signoff ``spec`` stage took 423 s and its three planted ``vi`` faults 1519 s, which is the largest stage. That run ended with SIGNOFF FAIL, because the commit named the ``timing`` and ``solver`` benches before their files were committed, so those benches exited at once.
+
+11. Solver and timing bench
+---------------------------
+
+The ``solver`` bench of run B2 plays the reference model's column of each corner into the four timing loads, rising and falling, with the project's solver and with ngspice on the behavioural deck. The largest figures are given below against their limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Typ
+     - Min
+     - Max
+     - Limit
+   * - ``solver_wave_error_pct`` (% of swing)
+     - 0.0029
+     - 0.0024
+     - 0.0026
+     - 1
+   * - ``solver_t50_error_ps``
+     - 0.0010
+     - 0.0021
+     - 0.0016
+     - 2
+
+The typ and min figures come from run B2, whose behavioural decks used reltol = 1e-6. With that setting the max deck of the 65 ohm line ran for 19 minutes without ending, so the decks now use reltol = 1e-5, and the max figures come from ``python3 -m benches.solver`` run by hand after that change. On a made-up model at typ the solver took 1.44 s of CPU against ngspice's 24.4 s on the same behavioural decks, a ratio of 0.059 (``python3 -m benches.solver --time-ratio typ``).
+
+The ``timing`` bench holds the playback to the transistor pad of the plain netlist. Run B2 ran it by hand at every corner with the configuration of that moment, and the errors below (100 |IBIS - pad| / pad) are its worst per load. The playback misses the 5% bound at every corner, mostly on the 20 to 80% time of the falling edge into capacitive loads, where it is 5 to 10% fast, as architecture section 6 foresaw. Its rows are therefore not installed in the signoff configuration, and the miss stands in ``signoff/pending`` as ``design:timing_bench``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Load, worst edge
+     - Typ t50
+     - Typ t2080
+     - Min t50
+     - Min t2080
+     - Max t50
+     - Max t2080
+   * - 33 ohm to VDDIO / 2 (%)
+     - 3.9
+     - 6.9
+     - 3.4
+     - 7.5
+     - 9.3
+     - 9.2
+   * - 10 pF (%)
+     - 0.6
+     - 9.5
+     - 1.0
+     - 9.6
+     - 0.2
+     - 7.9
+   * - 50 ohm line, Td 0.4 ns, 2 pF (%)
+     - 0.7
+     - 7.4
+     - 0.6
+     - 7.3
+     - 0.8
+     - 14.1
+   * - 65 ohm line, Td 1 ns, 10 pF (%)
+     - 1.5
+     - 5.3
+     - 1.9
+     - 10.0
+     - 0.7
+     - 5.3
+
+The transistor references of that bench take one ngspice process per corner, 247 to 300 s each while three ran side by side.
+
+12. QA rules and audit
+----------------------
+
+``python -m handoffaudit check`` on the reference file of run B2 gives no error. Its notes are the end points (within 0.26% of the swing), Ro, Rs and the large-signal resistance of each column, and monotonic reversals of ``[Pullup]`` beyond the rails, which the clamp subtraction leaves and which stand in ``signoff/pending`` as ``design:pullup_reversal``.
+
+The audit of each planted fault's IBIS file against the reference (``tests/test_audit.py``, on the build of a clean clone of commit 4e4ae26) named the keywords and columns below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Fault
+     - Error findings
+   * - pullup_vs_pin
+     - ``[Pullup]`` in every column, written against pin voltage, and both waveform keywords, which cannot be played
+   * - pulldown_min_max
+     - ``[Pulldown]`` min and max, exchanged, and the min falling 20 to 80% time that follows (7.3%)
+   * - pulldown_length
+     - ``[Pulldown]`` typ 44% weaker, and the typ timing that follows, nothing in min or max
+   * - rise_fall_exchanged
+     - both waveform keywords in every column, exchanged
+   * - ccomp_1000
+     - C_comp in every column, 1000 times the reference
+
+The reference against itself gives no error finding. In ``make``, the audit of a handed-over sample that ``tests/cases/handed_gpiov2.py`` writes from the reference (C_comp of the max column times 1000, ``[Pulldown]`` typ at 0.85, ``[Pullup]`` min at 1.25, and every falling table 1.0 ns later) gives exactly the five expected errors, and the shifted falling tables give none.

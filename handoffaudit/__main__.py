@@ -45,13 +45,15 @@ def command_build(arguments):
 
 
 def command_check(arguments):
-    from handoffaudit.audit import endpoints, findings
-    from handoffaudit.ibis import read_file
-    ibis = read_file(arguments.file)
-    found = []
-    for model in ibis.models:
-        if model.rising_waveforms or model.falling_waveforms:
-            found += endpoints.check_end_points(model)
+    from handoffaudit.audit import findings, rules
+    from handoffaudit.ibis import IbisError, NumberFormatError, parse_number
+    try:
+        z0 = parse_number(arguments.z0)
+        rates = [parse_number(rate) for rate in arguments.toggle_rate]
+        line = rules.parse_line(arguments.line) if arguments.line else None
+        found = rules.check_file(arguments.file, z0=z0, toggle_rate=rates, td_zo=line)
+    except (IbisError, NumberFormatError, rules.RuleError, OSError) as error:
+        raise SystemExit(f"check: {error}")
     if arguments.csv:
         Path(arguments.csv).write_text(findings.as_csv(found))
     if found:
@@ -75,6 +77,61 @@ def command_study(arguments):
         study.run_study(Path(arguments.netlist), arguments.label, columns, jobs=arguments.jobs)
     except (study.StudyError, liberty.LibertyError, runner.RunError) as error:
         raise SystemExit(f"study: {error}")
+
+
+def command_play(arguments):
+    from handoffaudit.ibis import IbisError
+    from handoffaudit.ibis.units import NumberFormatError, parse_number
+    from handoffaudit.solver import (PadModel, SolverError, crossing_times, describe,
+                                     parse_load, play)
+    from handoffaudit.solver.output import write_csv, write_png
+    try:
+        load = parse_load(arguments.load)
+        stop = parse_number(arguments.stop) if arguments.stop else None
+        model = PadModel.from_ibis(arguments.file, arguments.model, arguments.corner,
+                                   pin=arguments.pin)
+        result = play(model, arguments.edge, load, stop=stop)
+        crossings = crossing_times(result.time, result.far)
+    except (SolverError, IbisError, NumberFormatError, OSError) as error:
+        raise SystemExit(f"play: {error}")
+    stem = Path(arguments.output or
+                f"build/play/{model.name}_{arguments.corner}_{arguments.edge}")
+    title = f"{model.name} {arguments.corner}, {arguments.edge} edge, {describe(load)}"
+    csv = write_csv(result, stem.with_suffix(".csv"))
+    png = write_png(result, stem.with_suffix(".png"), title)
+    print(f"wrote {csv} and {png}")
+    print(f"{title}: far end t50 {crossings['t50'] * 1e12:.1f} ps, "
+          f"20 to 80% {crossings['t2080'] * 1e12:.1f} ps, {result.steps} steps")
+
+
+def command_audit(arguments):
+    from handoffaudit.audit import audit, findings
+    columns = [column for column in arguments.columns.split(",") if column]
+    try:
+        found = audit.audit_files(arguments.file, arguments.reference, model=arguments.model,
+                                  columns=columns)
+        expected = audit.read_expected(arguments.expect) if arguments.expect else None
+    except audit.AuditError as error:
+        raise SystemExit(f"audit: {error}")
+    if arguments.csv:
+        Path(arguments.csv).write_text(findings.as_csv(found))
+    if found:
+        print(audit.as_text(found))
+    failed = audit.errors(found)
+    print(f"{arguments.file} against {arguments.reference}: {len(found)} findings, "
+          f"{len(failed)} errors; {audit.NO_DELAY}")
+    if expected is None:
+        if failed:
+            raise SystemExit(1)
+        return
+    missing, extra = audit.unexpected(found, expected)
+    for keyword, column in missing:
+        print(f"expected error not found: {keyword} {column}")
+    for keyword, column in extra:
+        print(f"error not expected: {keyword} {column}")
+    if missing or extra:
+        raise SystemExit(1)
+    print(f"the errors are exactly the {len(expected)} expected in {arguments.expect}")
 
 
 def main(argv=None):
@@ -108,6 +165,14 @@ def main(argv=None):
     check = commands.add_parser("check", help="QA rules on an IBIS file")
     check.add_argument("file")
     check.add_argument("--csv", default=None, help="also write the findings as CSV")
+    check.add_argument("--z0", default="50",
+                       help="line impedance for the series resistor Rs = Z0 - Ro, in ohm")
+    check.add_argument("--toggle-rate", action="append", default=[],
+                       help="toggle rate such as 100M, in Hz; may be given more than "
+                            "once, and the fastest sets the period")
+    check.add_argument("--line", default=None,
+                       help="Td,Zo of the package line, each one value or typ/min/max "
+                            "(60p/66p/54p,50/55/45), for the L and C range rule")
     check.set_defaults(handler=command_check)
 
     study = commands.add_parser("study", help="transistor pad against the kit Liberty tables")
@@ -117,6 +182,35 @@ def main(argv=None):
     study.add_argument("--columns", default="typ,min,max")
     study.add_argument("--jobs", type=int, default=None)
     study.set_defaults(handler=command_study)
+
+    play = commands.add_parser("play", help="play one edge of an IBIS model into a load")
+    play.add_argument("file")
+    play.add_argument("--model", required=True)
+    play.add_argument("--corner", default="typ", choices=COLUMNS)
+    play.add_argument("--edge", default="rising", choices=("rising", "falling"))
+    play.add_argument("--load", required=True,
+                      help="r=50,v=0 or c=10p or open or line=50,0.4n[,c=2p|,r=50,v=0|,open]")
+    play.add_argument("--stop", default=None,
+                      help="stop time such as 20n; without it the run ends once settled")
+    play.add_argument("--pin", default=None,
+                      help="pin whose R_pin, L_pin and C_pin replace [Package]")
+    play.add_argument("--output", default=None,
+                      help="path without suffix for the .csv and .png, default "
+                           "build/play/MODEL_CORNER_EDGE")
+    play.set_defaults(handler=command_play)
+
+    audit = commands.add_parser("audit", help="a handed-over IBIS file against the reference")
+    audit.add_argument("file")
+    audit.add_argument("--reference", required=True, help="reference IBIS file")
+    audit.add_argument("--model", default=None,
+                       help="model name in both files; by default single models are "
+                            "paired, and others by name")
+    audit.add_argument("--columns", default="typ,min,max")
+    audit.add_argument("--csv", default=None, help="also write the findings as CSV")
+    audit.add_argument("--expect", default=None,
+                       help="file of the error findings expected, one 'KEYWORD COLUMN' a "
+                            "line; the exit status is zero only when exactly these stand")
+    audit.set_defaults(handler=command_audit)
 
     arguments = parser.parse_args(argv)
     arguments.handler(arguments)

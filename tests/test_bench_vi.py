@@ -253,6 +253,7 @@ def test_main_worst_row(tmp_path, monkeypatch, capsys, larger, smaller):
     monkeypatch.setattr(bench, "reference_currents",
                         lambda corner, header, netlist, needed, work:
                         {state: analytic(state, pins) for state, pins in needed.items()})
+    monkeypatch.setattr(bench.report, "REPORT", tmp_path / "report")
 
     bench.main()
     assert capsys.readouterr().out == "vi_error_pct = 6.0000\n"

@@ -26,7 +26,7 @@ class Finding:
             raise ValueError(f"unknown severity {self.severity!r}")
 
     def line(self):
-        return (f"{self.severity:<8}{self.rule:<12}{self.model} {self.keyword} "
+        return (f"{self.severity:<8}{self.rule:<16} {self.model} {self.keyword} "
                 f"{self.column}: {self.measured:.6g} against {self.reference:.6g} "
                 f"({self.limit}); {self.action}")
 
