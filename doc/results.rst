@@ -417,7 +417,35 @@ The study decks of section 8 use the default reltol, and their convergence was c
 10. Budget
 ----------
 
-Run CI1, on a clean clone of the extracted-netlist step held to 2 cores by ``taskset`` while other runs used the machine, took 45.9 minutes of wall time and 68.9 minutes of CPU. Its signoff ``spec`` stage took 423 s and its three planted ``vi`` faults 1519 s, which is the largest stage. That run ended with SIGNOFF FAIL, because the commit named the ``timing`` and ``solver`` benches before their files were committed, so those benches exited at once.
+Run CI1, on a clean clone of the extracted-netlist step held to 2 cores by ``taskset`` while other runs used the machine, took 45.9 minutes of wall time and 68.9 minutes of CPU. Its signoff ``spec`` stage took 423 s and its three planted ``vi`` faults 1519 s, which is the largest stage. That run ended with SIGNOFF FAIL, because the commit named the ``timing`` and ``solver`` benches before their files were committed, so those benches exited at once. Its stages are given below with a projection for the next ones, all on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Stage
+     - Wall (min)
+     - Source
+   * - installs, netlists, extraction, characterisation, check
+     - about 13
+     - CI1
+   * - unit tests
+     - about 3
+     - CI1 (1271 tests), about 5 more for the solver, rules and audit tests of the next step (5.1 min for 1647 tests on 6 cores in run B2)
+   * - signoff spec
+     - 7.1
+     - CI1, with the vi bench alone running ngspice
+   * - signoff faults (three vi faults)
+     - 25.3
+     - CI1
+   * - solver bench, 3 corners
+     - about 2
+     - projection from 57 s for the max corner alone in a hand run
+   * - timing bench and its two faults, once installed
+     - about 8
+     - projection from 229 to 300 s of one thread per corner, the faults reusing the cached transistor runs
+
+The projection of the next step without the timing rows is about 55 minutes, and with them about 63, which is above the 60-minute limit. Installing the timing rows therefore needs speed work first, and the planted vi faults, which rerun the DC references at three corners each, are the largest stage to cut.
 
 11. Solver and timing bench
 ---------------------------

@@ -137,7 +137,8 @@ def test_three_word_reason_passes(project):
     ("gpio:spec:vi_error_pct\n", "no reason"),
     ("design:solver   two words\n", "no reason"),
     ("design:solver   | # \n", "no reason"),
-    ("design:solver  the transient solver is listed twice\n", "listed twice"),
+    ("design:twice  the first row of this key\ndesign:twice  the same key on a second row\n",
+     "listed twice"),
 ])
 def test_garbled_pending_line_fails(project, text, message):
     path = plant(project, text)
