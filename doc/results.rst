@@ -431,7 +431,7 @@ Run CI1, on a clean clone of the extracted-netlist step held to 2 cores by ``tas
      - CI1
    * - unit tests
      - about 3
-     - CI1 (1271 tests), about 5 more for the solver, rules and audit tests of the next step (5.1 min for 1647 tests on 6 cores in run B2)
+     - CI1 (1271 tests), about 5 more for the solver, rules and audit tests of the next step (5.2 min for 1649 tests and 18 listed misses on 6 cores in run B2)
    * - signoff spec
      - 7.1
      - CI1, with the vi bench alone running ngspice
