@@ -34,6 +34,9 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - E3
      - an AC run at 1 MHz of the OUT and OE_N pins at tt, on both netlists, from a deck written for the purpose and not kept in the repository
      - the low-voltage pin capacitances
+   * - CI2
+     - ``.ci/run`` on a clean clone of commit 0d8a444 with an empty HOME, held to cores 0 and 1 by ``taskset``, while another clone's CI ran on cores 2 to 7
+     - the budget of section 10
    * - CI1
      - ``.ci/run`` on a clean clone of commit 7938da4 with an empty HOME, held to cores 0 and 1 by ``taskset``, while other ngspice runs used the machine
      - the budget of section 10
@@ -445,7 +448,7 @@ Run CI1, on a clean clone of the extracted-netlist step held to 2 cores by ``tas
      - about 8
      - projection from 229 to 300 s of one thread per corner, the faults reusing the cached transistor runs
 
-The projection of the next step without the timing rows is about 55 minutes, and with them about 63, which is above the 60-minute limit. Installing the timing rows therefore needs speed work first, and the planted vi faults, which rerun the DC references at three corners each, are the largest stage to cut.
+The projection of the next step without the timing rows was about 55 minutes. Run CI2, ``.ci/run`` on a clean clone of commit 0d8a444 held to cores 0 and 1, measured it at 46.8 minutes of wall time and 72.6 minutes of CPU, with SIGNOFF PASS. Its make test took 46.7 minutes, of which the signoff ``spec`` stage took 504 s and the three ``vi`` faults 1296 s. With the timing bench and its two faults added, about 8 minutes more, the projection is about 55 minutes, close to the 60-minute limit. Installing the timing rows therefore needs speed work first, and the planted vi faults, which rerun the DC references at three corners each, are the largest stage to cut.
 
 11. Solver and timing bench
 ---------------------------
