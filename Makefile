@@ -9,7 +9,7 @@ EXTRACTED := build/netlist/sky130_fd_io__top_gpiov2_extracted.spice
 IBIS    := build/ibis/handoffaudit_gpiov2.ibs
 JOBS_ARG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: all netlist reference check test unit signoff clean
+.PHONY: all netlist netcheck reference check test unit signoff clean
 
 all: check
 
@@ -17,8 +17,11 @@ netlist:
 	$(PYTHON) -m handoffaudit netlist --output $(NETLIST)
 	$(PYTHON) -m handoffaudit netlist --extracted --plain $(NETLIST) --output $(EXTRACTED)
 
-reference: netlist
-	$(PYTHON) -m handoffaudit build --netlist $(NETLIST) $(JOBS_ARG)
+netcheck: netlist
+	$(PYTHON) -m handoffaudit netcheck --netlist $(EXTRACTED) $(JOBS_ARG)
+
+reference: netcheck
+	$(PYTHON) -m handoffaudit build --netlist $(EXTRACTED) $(JOBS_ARG)
 
 check: reference
 	$(PYTHON) -m handoffaudit check $(IBIS)

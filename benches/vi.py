@@ -131,18 +131,74 @@ def read_points(path, pins):
     return np.array(currents)
 
 
+POINT_DIGITS = 9
+
+
+def point_key(corner, header_text, netlist_text):
+    """Key of the point store: the deck without sweeps, header and netlist."""
+    empty = point_deck(corner, "HEADER", {})
+    return runner.cache_key(empty, header_text, netlist_text)
+
+
+def read_store(path):
+    """Currents of earlier fresh runs, by state and rounded pin voltage."""
+    store = {}
+    if not path.is_file():
+        return store
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split(",")
+        try:
+            state, volts, amps = words[0], float(words[1]), float(words[2])
+        except (IndexError, ValueError) as error:
+            raise BenchError(f"{path}:{number}: unparsed point {line!r}") from error
+        if len(words) != 3 or state not in decks.STATES or not np.isfinite(amps):
+            raise BenchError(f"{path}:{number}: unparsed point {line!r}")
+        store[(state, round(volts, POINT_DIGITS))] = amps
+    return store
+
+
+def write_store(path, store):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staging = path.with_name(path.name + f".tmp{os.getpid()}")
+    staging.write_text("".join(f"{state},{volts!r},{amps!r}\n"
+                               for (state, volts), amps in sorted(store.items())))
+    staging.replace(path)
+
+
 def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
-    header = f".include \"{os.environ['SIGNOFF_HEADER']}\"\n" \
-             f".include \"{os.environ['SIGNOFF_NETLIST']}\""
-    deck = point_deck(corner, header, pins_by_state)
-    outputs = [f"points_{state}.txt" for state in pins_by_state]
-    run = runner.Run(f"{corner.column}/points", work / "points", deck, outputs,
-                     [header_text, netlist_text], {".spiceinit": decks.SPICEINIT},
-                     {os.environ["SIGNOFF_HEADER"]: "HEADER",
-                      os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
-    results = runner.execute_all([run], cache_dir=CACHE, jobs=1)
-    paths = results[run.name]
-    return {state: read_points(paths[f"points_{state}.txt"], pins)
+    """Fresh DC currents at every listed pin.
+
+    A planted fault changes a few tables, so the pins of the clean run are
+    kept in a store by header, netlist and pad state, and only the pins it
+    lacks are run again.
+    """
+    store_path = CACHE / "points" / point_key(corner, header_text, netlist_text)
+    store = read_store(store_path)
+    missing = {state: np.array([volts for volts in pins
+                                if (state, round(float(volts), POINT_DIGITS)) not in store])
+               for state, pins in pins_by_state.items()}
+    missing = {state: pins for state, pins in missing.items() if len(pins)}
+
+    if missing:
+        header = f".include \"{os.environ['SIGNOFF_HEADER']}\"\n" \
+                 f".include \"{os.environ['SIGNOFF_NETLIST']}\""
+        deck = point_deck(corner, header, missing)
+        outputs = [f"points_{state}.txt" for state in missing]
+        run = runner.Run(f"{corner.column}/points", work / "points", deck, outputs,
+                         [header_text, netlist_text], {".spiceinit": decks.SPICEINIT},
+                         {os.environ["SIGNOFF_HEADER"]: "HEADER",
+                          os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
+        paths = runner.execute_all([run], cache_dir=CACHE, jobs=1)[run.name]
+        for state, pins in missing.items():
+            currents = read_points(paths[f"points_{state}.txt"], pins)
+            for volts, amps in zip(pins, currents):
+                store[(state, round(float(volts), POINT_DIGITS))] = float(amps)
+        write_store(store_path, store)
+    print(f"# vi points: {sum(len(pins) for pins in pins_by_state.values())} needed, "
+          f"{sum(len(pins) for pins in missing.values())} run", file=sys.stderr)
+
+    return {state: np.array([store[(state, round(float(volts), POINT_DIGITS))]
+                             for volts in pins])
             for state, pins in pins_by_state.items()}
 
 

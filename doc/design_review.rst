@@ -75,12 +75,12 @@ Four further cases were raised against the plan. Cases 3 and 4 were checked with
      - Not built yet. The rule stands in the ``design:kit_reference`` row.
    * - 2
      - The audit compared absolute 50% times, so a file with a trimmed common lead-in would be flagged.
-     - One common time offset per column, shared by its rising and falling waveforms, is removed before the comparison and reported as a note.
-     - Not built yet. The rule stands in the ``design:audit`` row.
+     - One common time offset per column, shared by its rising and falling waveforms, is removed before the comparison and reported as a note. Design review R12 later split it per column and edge group.
+     - Built. ``tests/test_audit.py`` (falling tables 1 ns later give no finding, one shifted rising table names ``[Rising Waveform]``).
    * - 3
      - The corner-order rule would expect the Min clamp to be the weak one, while a junction clamp at 100 C conducts more than at -40 C.
      - On this pad the GND clamp is set by the drivers' channels, and the reference build gives the Min column the smaller current (section 3 of ``doc/results.rst``). A diode-clamped handed-over file can still show the case, so column order is judged on ``[Pulldown]`` and ``[Pullup]`` alone and clamp columns only against the reference file.
-     - Not built yet. The rule stands in the ``design:clamp_order`` row.
+     - Built. ``tests/test_rules.py`` (the clamp columns are judged against the reference file's own order).
    * - 4
      - The fixture was a copy of the writer's output, so a fault of the first writer would pass every SPICE gate.
      - A test reads the kit SPICE and the fixture with its own reader, flattens both to devices with nets and parameters, and allows only the named ESD substitution.
@@ -151,15 +151,15 @@ The faults below were raised against the plan when the reference was to move to 
    * - R11
      - Nothing independent of the extraction checked what it adds, and the port order could break without an LVS error.
      - high
-     - LVS against the plain netlist, the PAD junction area against the kit LEF, the port order against the plain netlist, and the pin capacitance against the kit Liberty. signoff's own extraction stops ngspice at the ESD device and stands as a ``tool:`` row.
-     - ``tests/test_extract.py`` (a changed width, exchanged nets and a dropped device fail LVS, junctions scaled by 2 fail the area check, exchanged ports fail the order check). A removed wiring capacitance is not caught, because the extracted pin capacitance already lies above the limit and the removal moves it toward the kit's figure. That case is a listed miss, and the pin capacitance check stands in ``design:extracted``.
+     - LVS against the plain netlist, the PAD junction area against the kit LEF and the port order against the plain netlist. The pin capacitance check against the kit Liberty was replaced by the checks of R15. signoff's own extraction stops ngspice at the ESD device and stands as a ``tool:`` row.
+     - ``tests/test_extract.py`` (a changed width, exchanged nets and a dropped device fail LVS, junctions scaled by 2 fail the area check, exchanged ports fail the order check).
    * - R12
      - One time offset per column gave false delay findings when the falling waveforms share another time reference.
      - medium
      - One offset per column and edge group, reported as a note.
-     - Not built yet (``design:audit``).
+     - ``tests/test_audit.py`` (falling tables 1 ns later give no finding, one shifted rising table names ``[Rising Waveform]``).
    * - R13
      - The monotonic rule judged ``[Pullup]`` on its Vcc-relative axis, with the wrong sense.
      - medium
-     - Every table is judged after conversion to pin voltage.
-     - Not built yet (``design:qa_rules``).
+     - Every table is judged after conversion to pin voltage. Reversals beyond the rails, which the clamp subtraction can leave, are reported as notes with their voltage and size (architecture section 7).
+     - ``tests/test_rules.py`` (a table written against pin voltage gives notes, reversals just inside and just outside each rail, and no reversal between the rails on the reference build).

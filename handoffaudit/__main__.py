@@ -79,6 +79,28 @@ def command_study(arguments):
         raise SystemExit(f"study: {error}")
 
 
+def command_netcheck(arguments):
+    from handoffaudit.characterise import netcheck, runner, study
+    from handoffaudit.kit import corners, junction, liberty, netlist
+    columns = [column for column in arguments.columns.split(",") if column]
+    for column in columns:
+        if column not in COLUMNS:
+            raise SystemExit(f"unknown column {column!r}; known: {', '.join(COLUMNS)}")
+    if not columns:
+        raise SystemExit("no columns given")
+    try:
+        _, failures = netcheck.run_netcheck(Path(arguments.netlist), columns,
+                                            jobs=arguments.jobs)
+    except (netcheck.NetcheckError, junction.JunctionError, liberty.LibertyError,
+            study.StudyError, runner.RunError, corners.CornerError,
+            netlist.NetlistError) as error:
+        raise SystemExit(f"netcheck: {error}")
+    for failure in failures:
+        print(f"netcheck: {failure}")
+    if failures:
+        raise SystemExit(1)
+
+
 def command_play(arguments):
     from handoffaudit.ibis import IbisError
     from handoffaudit.ibis.units import NumberFormatError, parse_number
@@ -155,7 +177,7 @@ def main(argv=None):
     build.add_argument("--columns", default="typ,min,max",
                        help="columns to characterise; others are read from build/raw "
                             "(an empty list rewrites from build/raw alone)")
-    build.add_argument("--netlist", default="build/netlist/sky130_fd_io__top_gpiov2.spice")
+    build.add_argument("--netlist", default="build/netlist/sky130_fd_io__top_gpiov2_extracted.spice")
     build.add_argument("--jobs", type=int, default=None)
     build.add_argument("--package", default=None,
                        help="TOML file with r_pkg, l_pkg and c_pkg as [typ, min, max] "
@@ -182,6 +204,14 @@ def main(argv=None):
     study.add_argument("--columns", default="typ,min,max")
     study.add_argument("--jobs", type=int, default=None)
     study.set_defaults(handler=command_study)
+
+    netcheck = commands.add_parser("netcheck", help="PAD junction and OUT / OE_N pin "
+                                   "capacitance checks of a pad netlist")
+    netcheck.add_argument("--netlist", required=True,
+                          help="pad netlist whose subckt has the plain netlist's port order")
+    netcheck.add_argument("--columns", default="typ,min,max")
+    netcheck.add_argument("--jobs", type=int, default=None)
+    netcheck.set_defaults(handler=command_netcheck)
 
     play = commands.add_parser("play", help="play one edge of an IBIS model into a load")
     play.add_argument("file")

@@ -258,3 +258,92 @@ def test_main_worst_row(tmp_path, monkeypatch, capsys, larger, smaller):
     bench.main()
     assert capsys.readouterr().out == "vi_error_pct = 6.0000\n"
     assert (tmp_path / "vi_points.csv").read_text().count(larger) == 2
+
+
+# -----------------------------------------------------------------------------
+# Point store
+# -----------------------------------------------------------------------------
+
+
+
+@pytest.fixture(scope="module")
+def tt():
+    from handoffaudit.kit import corners
+    return corners.load("typ")
+
+
+def fake_pool(calls):
+    """Stands in for ngspice: writes each state's sweep with analytic currents."""
+    def execute_all(runs, cache_dir=None, jobs=None):
+        (run,) = runs
+        calls.append(run.deck)
+        run.folder.mkdir(parents=True, exist_ok=True)
+        sweeps, paths = [], {}
+        for line in run.deck.splitlines():
+            words = line.split()
+            if words[:2] == ["dc", "VPAD"]:
+                start, stop, step = (float(word) for word in words[2:5])
+                sweeps.append(np.round(np.arange(start, stop + step / 2, step), 9))
+            if words[:1] == ["wrdata"]:
+                name = words[1]
+                state = name[len("points_"):-len(".txt")]
+                with open(run.folder / name, "a") as handle:
+                    for volts in sweeps.pop():
+                        handle.write(f"{float(volts)!r} {float(analytic(state, [volts])[0])!r}\n")
+                paths[name] = run.folder / name
+        return {run.name: paths}
+    return execute_all
+
+
+@pytest.fixture
+def store_setup(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text(f"* {name}\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / name))
+    monkeypatch.setattr(bench, "CACHE", tmp_path / "cache")
+    calls = []
+    monkeypatch.setattr(bench.runner, "execute_all", fake_pool(calls))
+    return tmp_path, calls
+
+
+def test_store_runs_only_the_missing_pins(store_setup, tt):
+    tmp_path, calls = store_setup
+    first = {"low": np.array([0.1, 0.2]), "off": np.array([0.1])}
+    found = bench.reference_currents(tt, "* header", "* netlist", first, tmp_path / "a")
+    assert found["low"] == pytest.approx(analytic("low", [0.1, 0.2]), rel=1e-12, abs=0)
+    assert len(calls) == 1
+
+    # same pins again: nothing runs
+    again = bench.reference_currents(tt, "* header", "* netlist", first, tmp_path / "b")
+    assert len(calls) == 1
+    assert again["off"] == pytest.approx(found["off"], rel=0, abs=0)
+
+    # one new pin of one state: only that pin runs
+    more = {"low": np.array([0.2, 0.35]), "off": np.array([0.1])}
+    found = bench.reference_currents(tt, "* header", "* netlist", more, tmp_path / "c")
+    assert len(calls) == 2
+    assert "dc VPAD 0.35 0.35" in calls[-1] and "0.2 " not in calls[-1].split("pin source")[1]
+    assert "points_off" not in calls[-1]
+    assert found["low"] == pytest.approx(analytic("low", [0.2, 0.35]), rel=1e-12, abs=0)
+
+
+def test_store_follows_the_netlist(store_setup, tt):
+    tmp_path, calls = store_setup
+    pins = {"low": np.array([0.1])}
+    bench.reference_currents(tt, "* header", "* netlist", pins, tmp_path / "a")
+    bench.reference_currents(tt, "* header", "* other netlist", pins, tmp_path / "b")
+    bench.reference_currents(tt, "* other header", "* netlist", pins, tmp_path / "c")
+    assert len(calls) == 3
+
+
+@pytest.mark.parametrize("text", ["low,0.1\n", "low,0.1,x\n", "nokit,0.1,1e-3\n",
+                                  "low,0.1,nan\n", "low,0.1,1e-3,4\n"])
+def test_garbled_store_fails(store_setup, tt, text):
+    tmp_path, calls = store_setup
+    path = tmp_path / "cache" / "points" / bench.point_key(tt, "* header", "* netlist")
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(BenchError, match="unparsed point"):
+        bench.reference_currents(tt, "* header", "* netlist", {"low": np.array([0.1])},
+                                 tmp_path / "a")
+    assert calls == []

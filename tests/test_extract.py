@@ -2,17 +2,12 @@
 # test_extract.py   Extracted pad netlist and its independent checks
 # =============================================================================
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from handoffaudit.characterise import decks
-from handoffaudit.kit import corners, extract
+from handoffaudit.kit import extract
 from handoffaudit.kit.extract import ExtractionError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,68 +101,6 @@ def test_lef_without_the_pin_fails():
 
 
 # -----------------------------------------------------------------------------
-# Pin capacitance limit
-# -----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("ratio, passes", [(1.349, True), (1.351, False),
-                                           (1 / 1.349, True), (1 / 1.351, False)])
-def test_pin_capacitance_limit_both_sides(ratio, passes):
-    kit = 1.117e-12
-    if passes:
-        assert extract.check_pin_capacitance(kit * ratio, kit, "typ") == pytest.approx(
-            max(ratio, 1 / ratio))
-    else:
-        with pytest.raises(ExtractionError, match="times from the kit"):
-            extract.check_pin_capacitance(kit * ratio, kit, "typ")
-
-
-@pytest.mark.parametrize("value", [0.0, -1e-12, float("nan")])
-def test_pin_capacitance_garbled(value):
-    with pytest.raises(ExtractionError):
-        extract.check_pin_capacitance(value, 1.117e-12, "typ")
-
-
-def without_pad_wiring(text):
-    return "\n".join(line for line in text.splitlines()
-                     if not (line.startswith("C") and "PAD" in line.split()[1:3]))
-
-
-def ccomp_ac(netlist, folder):
-    """Driver-off C_comp of a netlist at tt by AC at 1 MHz over 0 to Vcc."""
-    corner = corners.load("typ")
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = ["set appendwrite"]
-    for bias in decks.ccomp_biases(corner.vcc):
-        lines += [f"alter VPAD dc = {bias:.6g}", "ac lin 1 1e6 1e6",
-                  "wrdata ccomp.txt imag(-i(VPAD))"]
-    deck = (f"* ccomp of a planted netlist\n{decks.kit_header(corner, netlist)}\n.temp 25\n"
-            f"{decks.pad_state(corner, 'off')}\nVPAD pad 0 dc 0 ac 1\n.options klu\n"
-            ".control\nset num_threads=1\nset wr_singlescale\n" + "\n".join(lines)
-            + "\nquit 0\n.endc\n.end\n")
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(decks.SPICEINIT)
-    subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=folder, check=True,
-                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                   env=dict(os.environ, OMP_NUM_THREADS="1"))
-    data = np.loadtxt(folder / "ccomp.txt")
-    capacitance = data[:, 1] / (2 * np.pi * 1e6)
-    biases = np.asarray(decks.ccomp_biases(corner.vcc))
-    return float(np.trapezoid(capacitance, biases) / (biases[-1] - biases[0]))
-
-
-@pytest.mark.xfail(strict=True, reason=(
-    "the extracted pad's C_comp (1.95 pF at tt) is already 1.74 times the kit's "
-    "1.117 pF, and removing the PAD wiring moves it toward the kit's figure, so the "
-    "pin capacitance check cannot catch a lost wiring capacitance"))
-def test_wiring_removed_fails_the_pin_check(tmp_path):
-    netlist = tmp_path / "planted.spice"
-    netlist.write_text(without_pad_wiring(extracted_text()))
-    value = ccomp_ac(netlist, tmp_path / "run")
-    with pytest.raises(ExtractionError):
-        extract.check_pin_capacitance(value, 1.117215e-12, "typ")
-
-
-# -----------------------------------------------------------------------------
 # LVS
 # -----------------------------------------------------------------------------
 
@@ -179,20 +112,31 @@ def first_pad_device(text):
     raise AssertionError("no PAD device in the extracted netlist")
 
 
+def lvs_text():
+    """The netlist that LVS judges, from the kept Magic output."""
+    output = extract.magic_output(MAGIC)
+    for path in (output.netlist, output.ext):
+        assert path.is_file(), f"{path} is missing; run python -m handoffaudit netlist --extracted"
+    body, _ = extract.devices(output.netlist.read_text(), output.ext.read_text(), plain_ports())
+    return extract.lvs_netlist(body, plain_ports())
+
+
 def planted_lvs(tmp_path, text):
-    netlist = tmp_path / "planted.spice"
-    netlist.write_text(text)
-    return extract.run_lvs(netlist, PLAIN, tmp_path / "lvs")
+    return extract.run_lvs(text, PLAIN.read_text(), tmp_path / "lvs")
 
 
 def test_lvs_matches(tmp_path):
-    verdict, summary, errors = planted_lvs(tmp_path, extracted_text())
+    verdict, summary, errors = planted_lvs(tmp_path, lvs_text())
     assert extract.LVS_MATCH in verdict
     assert errors == [(extract.ESD_STANDIN, "w", 5.57, 5.4)] * 2
 
 
+def test_lvs_netlist_holds_no_capacitor():
+    assert not [line for line in lvs_text().splitlines() if line[:1] in "Cc"]
+
+
 def test_lvs_device_width_fails(tmp_path):
-    text = extracted_text()
+    text = lvs_text()
     line = first_pad_device(text)
     changed = re.sub(r"\bw=([0-9.]+)", lambda match: f"w={float(match.group(1)) * 1.5:g}", line)
     with pytest.raises(ExtractionError, match="LVS"):
@@ -200,7 +144,7 @@ def test_lvs_device_width_fails(tmp_path):
 
 
 def test_lvs_exchanged_nets_fail(tmp_path):
-    text = extracted_text()
+    text = lvs_text()
     line = first_pad_device(text)
     words = line.split()
     words[2], words[4] = words[4], words[2]
@@ -209,7 +153,7 @@ def test_lvs_exchanged_nets_fail(tmp_path):
 
 
 def test_lvs_dropped_device_fails(tmp_path):
-    text = extracted_text()
+    text = lvs_text()
     line = first_pad_device(text)
     with pytest.raises(ExtractionError, match="LVS"):
         planted_lvs(tmp_path, text.replace(line + "\n", "", 1))

@@ -549,6 +549,23 @@ def test_reversal_over_rows_is_one_note():
     assert found[0].reference == 0.06
 
 
+RAIL_AXIS = [-1.0, -0.05, 0.0, 0.05, 3.25, 3.3, 3.35, 6.6]
+
+
+@pytest.mark.parametrize("volts, between", [(-0.05, False), (0.0, True), (3.25, True),
+                                            (3.3, False)])
+def test_reversal_between_the_rails_edges(volts, between):
+    # one reversal from volts to the next row, Vcc 3.3 V at typ
+    rows = [Corners(*(amps / RD[column] for column in COLUMNS)) for amps in RAIL_AXIS]
+    index = RAIL_AXIS.index(volts)
+    rows[index + 1] = replace(rows[index + 1], typ=rows[index].typ - 1e-4)
+    built = model(pulldown=ViTable(list(RAIL_AXIS), rows, False))
+    spans = rules.reversals(built, "pulldown")
+    assert [(span[0], span[1], span[2]) for span in spans] == \
+        [("typ", volts, RAIL_AXIS[index + 1])]
+    assert (rules.reversals_between_rails(built, "pulldown") != []) == between
+
+
 def test_pullup_reversal_at_pin_voltage():
     # the pull-up row at 0.1 V on its axis lies at 3.2 V on the pin
     built = set_current(model(), "pullup", 0.1, "typ", 0.01)
@@ -771,13 +788,11 @@ def test_reference_has_no_error():
     assert findings.errors(reference_findings()) == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="clamp subtraction leaves reversals of [Pullup] beyond the "
-                          "rails (pin 4.0 to 4.5 V at Typ and Min, 6.1 to 6.4 V at Max, "
-                          "-3.7 to -1.0 V at Min)")
-def test_reference_pullup_gives_no_monotonic_note():
-    found = of_rule(reference_findings(), rules.MONOTONIC)
-    assert [item for item in found if item.keyword.startswith("[Pullup]")] == []
+def test_reference_pullup_has_no_reversal_between_the_rails():
+    # reversals beyond the rails stand as notes with their voltage and size
+    built = read_file(REFERENCE).model("gpio_dm110_fast")
+    assert rules.reversals_between_rails(built, "pullup") == []
+    assert rules.reversals_between_rails(built, "pulldown") == []
 
 
 def test_reference_ramp_and_end_points_hold():

@@ -414,12 +414,14 @@ def waveform_length(model, rates):
 # Monotonic
 # -----------------------------------------------------------------------------
 
-def monotonic(model, table):
-    """Reversals of the current into the pin along rising pin voltage."""
+def reversals(model, table):
+    """Spans where the current into the pin falls with rising pin voltage.
+
+    Each is (column, low volts, high volts, current at low, current at high).
+    """
     rows = getattr(model, table)
-    keyword = KEYWORDS[table]
     found = []
-    for column in present_columns(rows.current, keyword):
+    for column in present_columns(rows.current, KEYWORDS[table]):
         pins = model.pin_voltages(table, column)
         points = sorted(zip(pins, rows.column(column)))
         index = 0
@@ -430,12 +432,33 @@ def monotonic(model, table):
             start = index
             while index < len(points) - 1 and points[index + 1][1] < points[index][1]:
                 index += 1
-            (low, high_current), (high, low_current) = points[start], points[index]
-            found.append(finding(
-                "note", MONOTONIC, model.name, f"{keyword} at {low:g} to {high:g} V",
-                column, low_current, high_current, "reported",
-                f"the current into the pin falls by {1e3 * (high_current - low_current):.4g}"
-                f" mA from {low:g} to {high:g} V at the pin"))
+            (low, low_current), (high, high_current) = points[start], points[index]
+            found.append((column, low, high, low_current, high_current))
+    return found
+
+
+def reversals_between_rails(model, table):
+    """Reversals that reach into the open span between the column's rails."""
+    found = []
+    for reversal in reversals(model, table):
+        column, low, high = reversal[:3]
+        ground = model.reference("pulldown", column)
+        supply = model.reference("pullup", column)
+        if low < supply and high > ground:
+            found.append(reversal)
+    return found
+
+
+def monotonic(model, table):
+    """Reversals of the current into the pin along rising pin voltage."""
+    keyword = KEYWORDS[table]
+    found = []
+    for column, low, high, low_current, high_current in reversals(model, table):
+        found.append(finding(
+            "note", MONOTONIC, model.name, f"{keyword} at {low:g} to {high:g} V",
+            column, high_current, low_current, "reported",
+            f"the current into the pin falls by {1e3 * (low_current - high_current):.4g}"
+            f" mA from {low:g} to {high:g} V at the pin"))
     return found
 
 

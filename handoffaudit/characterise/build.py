@@ -20,7 +20,7 @@ from handoffaudit.kit import corners as kit_corners
 from handoffaudit.kit.netlist import CELL
 
 BUILD = Path("build")
-NETLIST = BUILD / "netlist" / f"{CELL}.spice"
+NETLIST = BUILD / "netlist" / f"{CELL}_extracted.spice"
 IBIS_PATH = BUILD / "ibis" / "handoffaudit_gpiov2.ibs"
 MISSES = Path("signoff") / "misses.toml"
 MODEL_NAME = "gpio_dm110_fast"

@@ -24,9 +24,8 @@ EXTRACTED = Path("build/netlist") / f"{CELL}_extracted.spice"
 # ESD device as drawn
 ESD_LAYOUT_SIZE = (5.57, 0.6)
 
-# Limits of the independent checks
+# Limit of the junction area check
 JUNCTION_TOLERANCE = 0.01
-PIN_CAPACITANCE_RATIO = 1.35
 
 PIECE = re.compile(r"^(?P<port>.+)_uq\d+$")
 
@@ -216,8 +215,11 @@ def device_nodes(words):
     return None
 
 
-def postprocess(magic_text, ext_text, plain_ports, cell=CELL):
-    """Simulated netlist from magic's: joins, substitution, plain port order."""
+def join_pieces(magic_text, ext_text, plain_ports, cell=CELL):
+    """Magic's cell body with its power pieces joined and its dead elements out.
+
+    This is the netlist that LVS judges, before the ESD substitution.
+    """
     ports = subckt_ports(magic_text, cell)
     edges = edge_ports(ext_text)
     edits = Edits()
@@ -278,7 +280,16 @@ def postprocess(magic_text, ext_text, plain_ports, cell=CELL):
         if width is not None and width < LEAST_WIDTH[model]:
             edits.slivers.append((words[0], model, width))
             continue
+        body.append(" ".join(words))
+    return body, edits
 
+
+def substitute(body, edits):
+    """The ESD device as drawn replaced by its binned stand-in."""
+    out = []
+    for line in body:
+        words = line.split()
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
         if model == ESD_MODEL:
             sizes = {word.split("=")[0]: float(word.split("=")[1])
                      for word in words if word.split("=")[0] in ("w", "l")}
@@ -286,14 +297,36 @@ def postprocess(magic_text, ext_text, plain_ports, cell=CELL):
                 raise ExtractionError(f"ESD device of an unexpected size: {line}")
             words = [ESD_STANDIN if word == ESD_MODEL else word for word in words]
             edits.esd += 1
-        body.append(" ".join(words))
-
+        out.append(" ".join(words))
     if edits.esd == 0:
         raise ExtractionError("the ESD device to substitute was not found in the layout")
-    body = merge_fingers(body, edits)
+    return out
+
+
+def devices(magic_text, ext_text, plain_ports, cell=CELL):
+    """The body that LVS judges: joined, substituted and merged."""
+    body, edits = join_pieces(magic_text, ext_text, plain_ports, cell)
+    body = merge_fingers(substitute(body, edits), edits)
+    return body, edits
+
+
+def finish(body, plain_ports, edits, cell=CELL):
+    """Simulated netlist from the body that passed LVS."""
     body = order_capacitors(body, edits)
     body += tie_floating(body, plain_ports, edits)
-    return render(cell, plain_ports, body, edits), edits
+    return render(cell, plain_ports, body, edits)
+
+
+def postprocess(magic_text, ext_text, plain_ports, cell=CELL):
+    """Simulated netlist from magic's: joins, substitution, plain port order."""
+    body, edits = devices(magic_text, ext_text, plain_ports, cell)
+    return finish(body, plain_ports, edits, cell), edits
+
+
+def lvs_netlist(body, ports, cell=CELL):
+    """The body without capacitors, for LVS."""
+    kept = [line for line in body if line[:1] not in "Cc"]
+    return "\n".join(wrap([".subckt", cell] + list(ports)) + kept + [f".ends {cell}", ""])
 
 
 CAPACITANCE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpa]?)$")
@@ -445,6 +478,9 @@ def render(cell, ports, body, edits):
                    "*   and its metal reaches both side edges of the cell, where the",
                    "*   abutting ring cells carry the same bus."]
     header += [
+        "* LVS: the joined, substituted and merged devices against the plain",
+        "*   netlist with the kit's netgen setup, before the capacitors were",
+        "*   sorted and the floating nets tied.",
         f"* substituted: {edits.esd} {ESD_MODEL} (w = {ESD_LAYOUT_SIZE[0]} um,",
         f"*   l = {ESD_LAYOUT_SIZE[1]} um) by {ESD_STANDIN} of the same size. The",
         "*   kit's only model bin of the ESD device starts at w = 17.495 um, so",
@@ -476,12 +512,6 @@ def render(cell, ports, body, edits):
     header += ["* ports: put in the order of the kit schematic's subckt.", ""]
     return "\n".join(header + wrap([".subckt", cell] + list(ports)) + body
                      + [f".ends {cell}", ""])
-
-
-def lvs_copy(text):
-    """The same netlist without capacitors and floating-net ties, for LVS."""
-    return "\n".join(line for line in text.splitlines()
-                     if not (line[:1] in "Cc" or line.startswith("Rfloat"))) + "\n"
 
 
 # -----------------------------------------------------------------------------
@@ -558,19 +588,6 @@ def check_port_order(text, plain_ports, cell=CELL):
     return ports
 
 
-def check_pin_capacitance(c_comp, kit_capacitance, column):
-    """Driver-off C_comp within the ratio of the kit Liberty's PAD capacitance."""
-    if not (c_comp > 0 and kit_capacitance > 0):
-        raise ExtractionError(f"{column}: pin capacitance {c_comp} or kit value "
-                              f"{kit_capacitance} is not positive")
-    ratio = max(c_comp / kit_capacitance, kit_capacitance / c_comp)
-    if ratio > PIN_CAPACITANCE_RATIO:
-        raise ExtractionError(
-            f"{column}: driver-off C_comp {c_comp * 1e12:.4f} pF is {ratio:.3f} times from the "
-            f"kit's PAD capacitance {kit_capacitance * 1e12:.4f} pF (limit {PIN_CAPACITANCE_RATIO})")
-    return ratio
-
-
 LVS_MATCH = "Circuits match uniquely."
 
 
@@ -638,15 +655,15 @@ def flatten_schematic(text, top=CELL):
     return "\n".join(wrap([".subckt", top] + ports) + flat + [f".ends {top}", ""]), shorted
 
 
-def run_lvs(extracted, plain, folder, cell=CELL, substitutions=2):
+def run_lvs(layout_text, schematic_text, folder, cell=CELL, substitutions=2):
     """netgen with the kit's setup; the report's last verdict must be a unique match."""
     netgen = tool("netgen")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     layout = folder / "layout.spice"
-    layout.write_text(lvs_copy(Path(extracted).read_text()))
+    layout.write_text(layout_text)
     schematic = folder / "schematic.spice"
-    schematic.write_text(flatten_schematic(Path(plain).read_text(), cell)[0])
+    schematic.write_text(flatten_schematic(schematic_text, cell)[0])
     setup = kit_file(NETGEN_SETUP)
     report = folder / "lvs.report"
     log = folder / "lvs.log"
@@ -709,18 +726,26 @@ def lvs_verdict(text, where="the LVS report", substitutions=2):
 # -----------------------------------------------------------------------------
 
 def build(plain, output=EXTRACTED, folder=MAGIC_FOLDER, rerun_magic=False):
-    """Extracted netlist with its LVS, junction and port checks."""
+    """Extracted netlist with its LVS, junction, port and wiring checks.
+
+    LVS judges the merged devices before the capacitors are sorted and the
+    floating nets tied, so every later edit of the netlist is one that LVS
+    has not seen and the value checks must catch.
+    """
     plain_text = Path(plain).read_text()
     plain_ports = subckt_ports(plain_text)
     magic = magic_output(folder)
     if rerun_magic or not (magic.netlist.is_file() and magic.ext.is_file()):
         magic = run_magic(folder)
 
-    text, edits = postprocess(magic.netlist.read_text(), magic.ext.read_text(), plain_ports)
+    body, edits = devices(magic.netlist.read_text(), magic.ext.read_text(), plain_ports)
+    lvs = run_lvs(lvs_netlist(body, plain_ports), plain_text, Path(folder) / "lvs",
+                  substitutions=edits.esd)
+
+    text = finish(body, plain_ports, edits)
     check_port_order(text, plain_ports)
     area, reference = check_junction_area(text, kit_file(KIT_LEF).read_text())
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
-    lvs = run_lvs(output, plain, Path(folder) / "lvs", substitutions=edits.esd)
     return output, edits, (area, reference), lvs

@@ -494,3 +494,37 @@ def read(column, lib_dir=None):
     corner = corners.load(column, lib_dir)
     directory = Path(lib_dir) if lib_dir is not None else corners.kit_lib_dir()
     return read_file(corners.library_path(corner.library, directory))
+
+
+# -----------------------------------------------------------------------------
+# Pin capacitance
+# -----------------------------------------------------------------------------
+
+def pin_capacitance_file(path, pin, cell=corners.CELL):
+    """The capacitance attribute (pF) of one named pin of the cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: Liberty file not found")
+    library = parse(path.read_text(encoding="utf-8", errors="replace"), path)
+    scale = capacitance_scale(library, path)
+    cells = [group for group in library.children("cell") if unquote(group.name) == cell]
+    if len(cells) != 1:
+        raise LibertyError(f"{path}: {len(cells)} cell groups named {cell}")
+    pins = [group for group in cells[0].children("pin")
+            if pin in (unquote(argument) for argument in group.arguments)]
+    if len(pins) != 1:
+        lines = ", ".join(str(group.line) for group in pins)
+        raise LibertyError(f"{path}: {len(pins)} pin groups named {pin}"
+                           + (f" (lines {lines})" if lines else "") + "; exactly one must")
+    value = number(pins[0].attribute("capacitance", path), f"{pin} capacitance", path)
+    if not value > 0:
+        raise LibertyError(f"{path}: line {pins[0].line}: {pin} capacitance {value:g} is "
+                           "not positive")
+    return value * scale
+
+
+def pin_capacitance(column, pin, lib_dir=None):
+    """Kit capacitance (pF) of a pin at one IBIS column or kit library."""
+    corner = corners.load(column, lib_dir)
+    directory = Path(lib_dir) if lib_dir is not None else corners.kit_lib_dir()
+    return pin_capacitance_file(corners.library_path(corner.library, directory), pin)

@@ -78,10 +78,10 @@ def behavioural_deck(model, edge, load, stop, step=STEP):
 
     lines += ["", "* load"]
     if isinstance(load, Line):
-        # ngspice sets a breakpoint where a line end's slope changes by more
-        # than abs (V/s), and with the default of 1 V/s the noise of a settled
-        # tail can stall the run, so abs is 1 mV/ns, far below any edge.
-        lines.append(f"TLINE pin 0 far 0 Z0={number(load.zo)} TD={number(load.td)} abs=1e6")
+        # The line keeps ngspice's default breakpoint control. With abs = 1e6
+        # the max corner's 50 ohm line deck of the extracted pad stalled
+        # between 250 and 270 ns and never ended.
+        lines.append(f"TLINE pin 0 far 0 Z0={number(load.zo)} TD={number(load.td)}")
         lines += element(load.far, "far", "FAR")
         far = "far"
     else:

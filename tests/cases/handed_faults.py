@@ -69,20 +69,25 @@ def rewritten(name, build, folder):
 
 
 def pulldown_length(build, folder, output, jobs=1):
-    """The pulldown_length file: patched netlist, typ characterised with
-    ngspice, min and max from the raw tables of a clean build."""
+    """The pulldown_length file: patched extraction from the kept Magic
+    output, typ characterised with ngspice, min and max from the raw tables
+    of a clean build."""
     raw = Path(build).resolve() / "raw"
     if not raw.is_dir():
         raise FaultError(f"no raw tables in {raw}; run make first")
     folder = Path(folder)
     patched_copy("pulldown_length", folder)
     shutil.copytree(raw, folder / "build" / "raw")
+    shutil.copytree(Path(build).resolve() / "netlist" / "magic",
+                    folder / "build" / "netlist" / "magic")
     run([sys.executable, "-m", "handoffaudit", "netlist"], folder)
+    run([sys.executable, "-m", "handoffaudit", "netlist", "--extracted"], folder)
     run([sys.executable, "-m", "handoffaudit", "build", "--columns=typ", "--jobs", str(jobs)],
         folder)
     ibis = read_file(folder / IBIS)
-    lines = wrap("Generated sample with the pulldown_length fault planted: the netlist "
-                 "writer doubles l of the strong pull-down, the typ column is "
+    lines = wrap("Generated sample with the pulldown_length fault planted: the "
+                 "extraction's post-processing step doubles l of the pull-down devices "
+                 "on PAD, the typ column is "
                  "characterised again with ngspice and the min and max columns are "
                  "those of the clean build. Written by:")
     lines += list(GENERATOR)
