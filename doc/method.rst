@@ -4,7 +4,7 @@ Characterisation method
 1. Pad under test
 -----------------
 
-The reference model ``gpio_dm110_fast`` is the kit's ``sky130_fd_io__top_gpiov2`` in drive mode DM[2:0] = 110 with SLOW = 0, a 3-state output whose enable is OE_N. The netlist is the pad's hierarchy copied out of the kit's sky130_fd_io SPICE file by ``python -m handoffaudit netlist``, with the one ESD substitution that its header states. The pins are held as the table below gives them, which is the state of the kit Liberty's OUT to PAD tables.
+The reference model ``gpio_dm110_fast`` is the kit's ``sky130_fd_io__top_gpiov2`` in drive mode DM[2:0] = 110 with SLOW = 0, a 3-state output whose enable is OE_N. The netlist is the pad extracted from the kit's layout (section 7), which carries the drain and source junctions and the wiring capacitance that the kit's schematic netlist lacks. The schematic netlist, the pad's hierarchy copied out of the kit's sky130_fd_io SPICE file by ``python -m handoffaudit netlist`` with the one ESD substitution that its header states, is kept for LVS and for the comparison study. The pins are held as the table below gives them, which is the state of the kit Liberty's OUT to PAD tables.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,9 @@ A post-processing step writes ``build/netlist/sky130_fd_io__top_gpiov2_extracted
    * - ports
      - The ports are put in the order of the plain netlist's subcircuit, because every deck instantiates the pad by position.
 
-Four checks, each independent of the post-processing code, hold the extracted netlist. The first three stop the command, and the pin capacitance is measured by the study of section 8.
+LVS judges the joined, substituted and merged devices, before the capacitors are sorted and the floating nets tied, so the step that the ``pulldown_length`` fault patches comes after it. The design places LVS before the ESD substitution, where the kit's setup allows the drawn ESD device 7% in width. With the kit's setup, netgen reports "Property errors were found" for the unsubstituted ESD device even when both sides carry the same w and l, and it names no property, so that order cannot give a clean verdict. LVS therefore judges the substituted netlist against the plain one, and exactly the two ESD devices' drawn width (5.57 against 5.4 um) may differ.
+
+The checks below, each independent of the post-processing code, hold the extracted netlist. The first four stop ``python -m handoffaudit netlist --extracted``, and the last two stop ``python -m handoffaudit netcheck``, which ``make`` runs before the reference build.
 
 .. list-table::
    :header-rows: 1
@@ -138,17 +140,35 @@ Four checks, each independent of the post-processing code, hold the extracted ne
      - Against
      - Limit
    * - LVS
-     - netgen with the kit's setup, the extracted netlist without capacitors and ties against a flat copy of the plain netlist. Resistors whose ends meet only through the level above are dropped from that copy, by the same rule as the shorted edit.
-     - a unique match, and no property error other than the two ESD devices' drawn width (5.57 against 5.4 um)
+     - netgen with the kit's setup, the netlist's devices and resistors against a flat copy of the plain netlist. Resistors whose ends meet only through the level above are dropped from that copy, by the same rule as the shorted edit.
+     - a unique match, and no property error other than the two ESD devices' drawn width
    * - PAD junction area
      - the sum of ad of the drains and as of the sources on PAD, times m, against the kit LEF's ANTENNADIFFAREA of PAD
      - 1%
    * - port order
      - the plain netlist's subcircuit ports
      - equal, in order
-   * - pin capacitance
-     - the driver-off C_comp against the kit Liberty's PAD capacitance at each corner
+   * - PAD wiring capacitance
+     - the sum of the netlist's capacitors on PAD against a second calculation from the kit layout read with KLayout (section 7.1)
      - 1.35 times either way
+   * - PAD junction capacitance
+     - the driver-off C_comp of the netlist less that of a copy with ad, as, pd and ps of the devices on PAD set to zero, against a hand calculation from those values and the kit model's junction parameters (section 7.2)
+     - 10% at each corner
+   * - OUT and OE_N pin capacitance
+     - the charge over a swing of the pin from 0 V to VCCD in the state of the kit's OUT to PAD tables (OUT with OE_N low, OE_N with OUT low), against the kit Liberty's ``capacitance`` of the pin
+     - 1.35 times either way, at each corner
+
+The kit Liberty's PAD capacitance is not a check. The kit does not say how it measured it, and the extracted pad's driver-off C_comp is 1.71 to 1.81 times that figure while its junction area equals the kit LEF's. The disagreement and a run of the pad with its PAD capacitance brought down to the kit's figure are given in the results.
+
+7.1 PAD wiring capacitance
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+WIRING_TEXT
+
+7.2 PAD junction capacitance
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The junction part of C_comp is the difference of two ramps of PAD from 0 V to Vcc with the driver off and INP_DIS high, one on the netlist and one on a copy whose devices on PAD carry ad, as, pd and ps of zero. The difference leaves out the overlap and gate-edge capacitance, which both runs hold. The hand calculation takes each device on PAD with its bulk net, so an NMOS junction sees V(PAD) and a PMOS junction sees Vcc - V(PAD), and averages the charge of the area and sidewall terms over the ramp. The 5 V device cards set perMod = 1, so BSIM4 reads pd and ps with the gate edge included, and the sidewall term takes pd - Weff times nf (the gate edge stays with cjswgs in both runs). The junction parameters are read from the kit's library section of the corner and evaluated from the kit's expressions, and temperature enters as cj (1 + tcj dT) and pb - tpb dT from tnom. The AC figure at 1 MHz is given beside the ramp. A planted copy whose kit junction parameters are doubled fails the check. A copy whose ad, as, pd and ps are doubled moves the hand calculation with it, and the junction area check catches it.
 
 The committed copy ``tests/cases/sky130_fd_io__top_gpiov2_extracted.spice`` is held equal to the built one by a ``[[rebuilt]]`` entry of the signoff configuration.
 

@@ -17,7 +17,7 @@ def command_netlist(arguments):
         return
     output = arguments.output or str(extract.EXTRACTED)
     try:
-        path, edits, (area, reference), (verdict, summary, _) = extract.build(
+        path, edits, (area, reference), (verdict, summary, _), wiring = extract.build(
             arguments.plain, output=output, rerun_magic=arguments.rerun_magic)
     except extract.ExtractionError as error:
         raise SystemExit(f"netlist: {error}")
@@ -26,6 +26,8 @@ def command_netlist(arguments):
     for line in summary:
         print(f"  {' '.join(line.split())}")
     print(f"PAD junction area {area:.2f} um2, kit LEF {reference:.2f} um2")
+    print(f"PAD wiring capacitance {wiring[0] * 1e15:.2f} fF, layout calculation "
+          f"{wiring[1] * 1e15:.2f} fF, ratio {wiring[2]:.3f}")
 
 
 def command_build(arguments):
@@ -166,7 +168,7 @@ def main(argv=None):
                               "..._extracted.spice with --extracted")
     netlist.add_argument("--extracted", action="store_true",
                          help="extract the pad from the kit layout, run LVS and the "
-                              "junction and port checks")
+                              "junction area, port and wiring checks")
     netlist.add_argument("--plain", default="build/netlist/sky130_fd_io__top_gpiov2.spice",
                          help="schematic netlist for the ports and LVS, with --extracted")
     netlist.add_argument("--rerun-magic", action="store_true",

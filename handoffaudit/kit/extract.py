@@ -742,10 +742,17 @@ def build(plain, output=EXTRACTED, folder=MAGIC_FOLDER, rerun_magic=False):
     lvs = run_lvs(lvs_netlist(body, plain_ports), plain_text, Path(folder) / "lvs",
                   substitutions=edits.esd)
 
+    from handoffaudit.kit import wiring
+
     text = finish(body, plain_ports, edits)
     check_port_order(text, plain_ports)
     area, reference = check_junction_area(text, kit_file(KIT_LEF).read_text())
+
+    # written before the wiring check, so that a miss can be looked into
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
-    return output, edits, (area, reference), lvs
+    calculated = wiring.calculate(kit_file(KIT_GDS), CELL)
+    extracted = wiring.extracted_total(text)
+    ratio = wiring.check(extracted, calculated.total)
+    return output, edits, (area, reference), lvs, (extracted, calculated.total, ratio)
