@@ -163,7 +163,32 @@ The kit Liberty's PAD capacitance is not a check. The kit does not say how it me
 7.1 PAD wiring capacitance
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-WIRING_TEXT
+``handoffaudit.kit.wiring`` reads the kit layout with KLayout, traces PAD from the cell's own label through the conducting layers and their contacts and vias (Magic's resistor and short markers cut the net), and reads every coefficient from the kit's Magic technology file, extract style ``ngspice()``, at run time. Five terms make up the figure, and each follows the rule kind of the kit's extraction rules named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 58
+
+   * - Term
+     - Rule
+     - Calculation
+   * - overlap
+     - ``defaultoverlap``
+     - each point of a PAD shape couples to the nearest other net's material below and above it, and the layers in between shield
+   * - substrate
+     - ``defaultareacap``
+     - the PAD area with nothing below it
+   * - perimeter
+     - ``defaultperimeter``
+     - the outline of PAD's shapes, less the part that Magic takes off where a same-layer shape lies beside the edge or the fringe lands on material below
+   * - sidewall
+     - ``defaultsidewall``
+     - coefficient times facing length over separation, to other nets' edges on the same layer within the side halo (8 um)
+   * - fringe
+     - ``defaultsideoverlap``
+     - from PAD's edges to other nets' material on other layers, and from other nets' edges to PAD's material, within the side halo, cut off by the nearest same-layer shape and shielded by the planes in between
+
+The fringe is spread over the distance d from the edge as (2/pi) atan(0.02 C d), with C the layer pair's area coefficient in aF/um2. The factor 0.02 is Magic's own and is not in the kit, and without it the perimeter part that Magic takes off cannot be computed. Because the calculation follows Magic's rule kinds this closely, it catches a lost or scaled capacitance on PAD but not a misreading of the rules that Magic shares. The non-Manhattan edges of PAD are left out of the sidewall and fringe terms, as Magic leaves them out.
 
 7.2 PAD junction capacitance
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
