@@ -14,7 +14,7 @@ from handoffaudit.ibis.model import COLUMNS
 
 # Accuracy rows that land with later steps, before gpio.toml holds them
 FUTURE_ROWS = ("t50_error_pct", "t2080_error_pct", "solver_wave_error_pct",
-               "solver_t50_error_ps", "kit_median_error_pct")
+               "solver_t50_error_ps", "kit_median_error_pct", "fixture_replay_error_pct")
 SPEC_CHECK = "spec"
 MISS_PREFIX = "design:miss_"
 LEAST_REASON_WORDS = 3

@@ -2,6 +2,7 @@
 # test_reference_build.py   Checks on the reference build of make
 # =============================================================================
 
+import csv
 import subprocess
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 import pytest
 from ecdtools import ibis as peer
 
-from handoffaudit.characterise import build, decks, runner, vi
+from handoffaudit.characterise import build, decks, vi
 from handoffaudit.ibis import read, read_file, write
 from handoffaudit.ibis.model import COLUMNS
 from handoffaudit.kit import corners
@@ -106,17 +107,16 @@ def test_peer_parser_reads_same_numbers():
 # C_comp against a second simulation
 # -----------------------------------------------------------------------------
 
-def test_ccomp_against_ramp(tmp_path):
-    corner = corners.load("typ")
-    netlist = ROOT / "tests" / "fixtures" / "sky130_fd_io__top_gpiov2.spice"
-    header = decks.kit_header(corner, netlist)
-    deck = decks.ccomp_ramp_deck(corner, header, 0.0, corner.vcc)
-    run = runner.Run("typ/ccomp_ramp", tmp_path / "ramp", deck, ["ramp.txt"],
-                     [header, netlist.read_text()], {".spiceinit": decks.SPICEINIT})
-    outputs, _ = runner.execute(run, cache_dir=ROOT / "build" / "cache")
-    data = np.loadtxt(outputs["ramp.txt"])
-    voltage, charge = data[:, 1], data[:, 2]
-    ramp = (charge[-1] - charge[0]) / (voltage[-1] - voltage[0])
+def test_ccomp_against_ramp():
+    # the ramp of the same extracted netlist, which netcheck runs in make
+    path = ROOT / "build" / "netcheck" / "netcheck.csv"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle)
+                if row["corner"] == "typ" and row["item"] == "C_comp full, ramp"]
+    assert len(rows) == 1, f"{path} holds {len(rows)} typ ramp rows"
+    ramp = float(rows[0]["value_pf"]) * 1e-12
 
     _, small_signal = build.load_column("typ", ROOT / "build")
     assert small_signal == pytest.approx(ramp, rel=0.05, abs=0)
