@@ -96,7 +96,7 @@ Table time 0 is the 50% point of the OUT edge, 5 ps after the edge starts. A wav
 6. Checks
 ---------
 
-``python -m handoffaudit check`` holds the first and last point of every waveform column to the DC intersection of the V-I tables with the fixture's load line, within 2% of that swing. signoff's ``vi`` bench holds every V-I table, at the midpoint of every interval, to a fresh DC run of the committed fixture netlist at each corner, within 100 |dI| / max(|I|, 5 mA) of 2.
+``python -m handoffaudit check`` holds the first and last point of every waveform column to the DC intersection of the V-I tables with the fixture's load line, within 2% of that swing. signoff's ``vi`` bench holds every V-I table, at the midpoint of every interval, to a fresh DC run of the committed fixture netlist at each corner, within 100 \|dI\| / max(\|I\|, 5 mA) of 2.
 
 7. Extracted netlist
 --------------------
@@ -202,7 +202,7 @@ The committed copy ``tests/cases/sky130_fd_io__top_gpiov2_extracted.spice`` is h
 
 ``handoffaudit.solver`` plays one column of an IBIS ``[Model]`` into a load. The die node carries the four V-I tables, scaled by Ku and Kd, and C_comp, and R_pkg and L_pkg lie in series to the pin, where C_pkg is placed. Tables are linear between their points and past their ends. Ku and Kd come from the two waveforms of each edge by a 2 by 2 solve at each time of the tables, with the current of C_comp and of the waveform's C_fixture taken out. A model with one waveform per edge uses Ku + Kd = 1, a model with only ``[Ramp]`` uses a linear ramp, and an Open_drain model solves Kd alone. The solve refuses a waveform with L_fixture, R_dut, L_dut or C_dut, and a pair of fixtures whose two equations are nearly the same.
 
-The loads are a resistor to a termination voltage, a capacitor, and an ideal line (Td, Zo) with a resistor, a capacitor or nothing at its far end. The solver steps at 1 ps with the trapezoidal rule and Newton iteration, at most 50 iterations a step, and a step that does not converge stops the run. The line is solved by the method of characteristics with linear interpolation in its delay history. Past the tables' last point the step may grow, up to a tenth of the line delay. The same model and load are written as an ngspice deck of B sources with ``pwl`` tables, Ku and Kd as PWL sources, and a T line, which is the second simulation of the ``solver`` bench. ``python -m handoffaudit play`` writes one playback as CSV and PNG.
+The loads are a resistor to a termination voltage, a capacitor, and an ideal line (Td, Zo) with a resistor, a capacitor or nothing at its far end. The solver steps at 1 ps with the trapezoidal rule and Newton iteration, at most 50 iterations a step, and a step that does not converge stops the run. The line is solved by the method of characteristics with linear interpolation in its delay history. Past the tables' last point the step may grow, up to a tenth of the line delay. The same model and load are written as an ngspice deck of B sources with ``pwl`` tables, Ku and Kd as PWL sources, and a T line, which is the second simulation of the ``solver`` bench. ``python -m handoffaudit play`` writes one playback as CSV and PNG. The CSV holds the whole run, and the plot shows the edge up to 20% past the time the far end settles within 1% of its swing, above a second panel with the whole run. Numbers given to ``play`` and ``check`` on the command line take an IBIS scale letter and may end with the option's unit as written (F, s, ohm or Ohm, V, Hz), and any other letter is refused, where an IBIS file ignores letters after the scale letter.
 
 9. Timing bench
 ---------------
@@ -229,7 +229,7 @@ The ``timing`` bench holds the IBIS playback to the transistor pad of the signof
      - 150
      - far end
 
-The step limit is 0.4 ns, the shortest line delay. ngspice's T lines take ``abs = 1e6``, because with the default a line in use stopped the run with "timestep too small" 8 to 100 ns after the edge. A run must stay within 0.1% of its swing of its final value over the last 50 ns of its window, or it is an error. t50 is the time of the 50% level after the OUT edge's 50% point, which is also table time 0 of the waveforms, and t2080 is the 20 to 80% time, both on the levels of the start and the settled end. The figures are 100 |IBIS - pad| / pad, the worst over the loads and edges.
+The step limit is 0.4 ns, the shortest line delay. ngspice's T lines take ``abs = 1e6``, because with the default a line in use stopped the run with "timestep too small" 8 to 100 ns after the edge. A run must stay within 0.1% of its swing of its final value over the last 50 ns of its window, or it is an error. t50 is the time of the 50% level after the OUT edge's 50% point, which is also table time 0 of the waveforms, and t2080 is the 20 to 80% time, both on the levels of the start and the settled end. The figures are 100 \|IBIS - pad\| / pad, the worst over the loads and edges.
 
 10. QA rules and audit
 ----------------------
@@ -248,7 +248,7 @@ The step limit is 0.4 ns, the shortest line delay. ngspice's T lines take ``abs 
      - larger of 2% and 0.1 mA, error
    * - magnitude order
      - C_comp, ``[Package]`` R, L and C, ``[Voltage Range]``
-     - Min <= Typ <= Max, error
+     - Min <= Typ <= Max, error. C_comp and ``[Package]`` columns 100 or more times apart are named as a slip of the unit suffix, with the factor, error
    * - Ro and Rs
      - least-squares slope from 0 to 0.1 V on the table axis, and Rs = Z0 - Ro for the Z0 given (default 50 ohm). V / I at full swing is reported apart.
      - note

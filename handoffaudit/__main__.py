@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from handoffaudit.ibis.model import COLUMNS
+from handoffaudit.ibis.units import OPTION_NUMBERS
 
 
 def command_netlist(arguments):
@@ -48,10 +49,12 @@ def command_build(arguments):
 
 def command_check(arguments):
     from handoffaudit.audit import findings, rules
-    from handoffaudit.ibis import IbisError, NumberFormatError, parse_number
+    from handoffaudit.ibis import IbisError, NumberFormatError
+    from handoffaudit.ibis.units import parse_option_number
     try:
-        z0 = parse_number(arguments.z0)
-        rates = [parse_number(rate) for rate in arguments.toggle_rate]
+        z0 = parse_option_number(arguments.z0, "ohm", "--z0")
+        rates = [parse_option_number(rate, "Hz", "--toggle-rate")
+                 for rate in arguments.toggle_rate]
         line = rules.parse_line(arguments.line) if arguments.line else None
         found = rules.check_file(arguments.file, z0=z0, toggle_rate=rates, td_zo=line)
     except (IbisError, NumberFormatError, rules.RuleError, OSError) as error:
@@ -105,13 +108,14 @@ def command_netcheck(arguments):
 
 def command_play(arguments):
     from handoffaudit.ibis import IbisError
-    from handoffaudit.ibis.units import NumberFormatError, parse_number
+    from handoffaudit.ibis.units import NumberFormatError, parse_option_number
     from handoffaudit.solver import (PadModel, SolverError, crossing_times, describe,
                                      parse_load, play)
     from handoffaudit.solver.output import write_csv, write_png
     try:
         load = parse_load(arguments.load)
-        stop = parse_number(arguments.stop) if arguments.stop else None
+        stop = (parse_option_number(arguments.stop, "s", "--stop")
+                if arguments.stop is not None else None)
         model = PadModel.from_ibis(arguments.file, arguments.model, arguments.corner,
                                    pin=arguments.pin)
         result = play(model, arguments.edge, load, stop=stop)
@@ -186,7 +190,8 @@ def main(argv=None):
                             "in ohm, H and F; without it [Package] is zero")
     build.set_defaults(handler=command_build)
 
-    check = commands.add_parser("check", help="QA rules on an IBIS file")
+    check = commands.add_parser("check", help="QA rules on an IBIS file",
+                                epilog=OPTION_NUMBERS)
     check.add_argument("file")
     check.add_argument("--csv", default=None, help="also write the findings as CSV")
     check.add_argument("--z0", default="50",
@@ -215,13 +220,15 @@ def main(argv=None):
     netcheck.add_argument("--jobs", type=int, default=None)
     netcheck.set_defaults(handler=command_netcheck)
 
-    play = commands.add_parser("play", help="play one edge of an IBIS model into a load")
+    play = commands.add_parser("play", help="play one edge of an IBIS model into a load",
+                               epilog=OPTION_NUMBERS)
     play.add_argument("file")
     play.add_argument("--model", required=True)
     play.add_argument("--corner", default="typ", choices=COLUMNS)
     play.add_argument("--edge", default="rising", choices=("rising", "falling"))
     play.add_argument("--load", required=True,
-                      help="r=50,v=0 or c=10p or open or line=50,0.4n[,c=2p|,r=50,v=0|,open]")
+                      help="r=50,v=0 or c=10p or open or line=50,0.4n[,c=2p|,r=50,v=0|,open], "
+                           "in ohm, V, F and s")
     play.add_argument("--stop", default=None,
                       help="stop time such as 20n; without it the run ends once settled")
     play.add_argument("--pin", default=None,

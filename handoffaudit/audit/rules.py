@@ -14,7 +14,7 @@ from handoffaudit.ibis.figures import (RO_WINDOW, FigureError, current_at,
                                        large_signal_resistance, output_resistance,
                                        ramp_time, series_resistor)
 from handoffaudit.ibis.model import COLUMNS, Corners, ViTable
-from handoffaudit.ibis.units import NumberFormatError, parse_value
+from handoffaudit.ibis.units import NumberFormatError, format_number, parse_option_corners
 
 NAN = float("nan")
 DEFAULT_Z0 = 50.0
@@ -173,18 +173,28 @@ def table_order(model, table):
 # Magnitude order
 # -----------------------------------------------------------------------------
 
+# Columns of C_comp or [Package] this far apart point at a unit suffix slip
+UNIT_FACTOR   = 100.0
+PACKAGE_UNITS = {"r_pkg": "Ohm", "l_pkg": "H", "c_pkg": "F"}
+
+
 def magnitude_findings(rule, owner, keyword, corners,
-                       advice="write the columns by magnitude"):
-    """Min <= Typ <= Max by value, exact."""
+                       advice="write the columns by magnitude", unit=None):
+    """Min <= Typ <= Max by value, exact; with a unit, columns far apart too."""
     if corners.typ is None:
         raise RuleError(f"{keyword} is NA in the typ column")
     values = {column: corners.column(column) for column in COLUMNS
               if corners.column(column) is not None}
-    if "min" in values and "max" in values and values["min"] > values["typ"] > values["max"]:
+    found, slipped = [], set()
+    if unit is not None:
+        found, slipped = unit_slips(rule, owner, keyword, values, unit)
+    if ("min" in values and "max" in values and not slipped
+            and values["min"] > values["typ"] > values["max"]):
         return [finding("error", rule, owner, keyword, "min", values["min"], values["max"],
                         "exact", f"{keyword} min and max look exchanged; {advice}")]
-    found = []
     for low, high in (("min", "typ"), ("typ", "max")):
+        if slipped & {low, high}:
+            continue
         if low in values and high in values and values[low] > values[high]:
             found.append(finding("error", rule, owner, keyword, low, values[low],
                                  values[high], "exact",
@@ -192,12 +202,56 @@ def magnitude_findings(rule, owner, keyword, corners,
     return found
 
 
+def factor_apart(first, second):
+    """Larger over smaller of two values of one sign; None when not comparable."""
+    if first == 0 or second == 0 or (first > 0) != (second > 0):
+        return None
+    first, second = abs(first), abs(second)
+    return max(first, second) / min(first, second)
+
+
+def unit_slips(rule, owner, keyword, values, unit):
+    """Columns UNIT_FACTOR or more apart, named as unit suffix slips.
+
+    With three columns a column that far from the middle one is named
+    alone. Any other pair that far apart is named together, because either
+    column can hold the wrong suffix.
+    """
+    pairs = []
+    if len(values) == 3:
+        middle = sorted(values, key=values.get)[1]
+        outer = [column for column in COLUMNS if column in values and column != middle]
+        pairs = [(column, middle, True) for column in outer]
+        pairs.append((outer[1], outer[0], False))
+    elif len(values) == 2:
+        pairs = [(column, "typ", False) for column in values if column != "typ"]
+
+    found, named = [], set()
+    for column, reference, alone in pairs:
+        factor = factor_apart(values[column], values[reference])
+        if factor is None or factor < UNIT_FACTOR or named & {column, reference}:
+            continue
+        named |= {column} if alone else {column, reference}
+        relation = (f"{factor:.4g} times" if abs(values[column]) > abs(values[reference])
+                    else f"1/{factor:.4g} of")
+        check = (f"the scale letter of {column}" if alone
+                 else f"the scale letters of {reference} and {column}")
+        found.append(finding(
+            "error", rule, owner, keyword, column, values[column], values[reference],
+            f"factor below {UNIT_FACTOR:g}",
+            f"{keyword} {column} is {relation} {reference} "
+            f"({format_number(values[column], unit)} against "
+            f"{format_number(values[reference], unit)}), so a unit suffix is the likely "
+            f"cause; check {check}"))
+    return found, named
+
+
 def c_comp_order(model):
     if model.c_comp is None:
         if model.model_type.lower() in SERIES_TYPES:
             return []
         raise RuleError("the model has no C_comp")
-    return magnitude_findings(MAGNITUDE_ORDER, model.name, "C_comp", model.c_comp)
+    return magnitude_findings(MAGNITUDE_ORDER, model.name, "C_comp", model.c_comp, unit="F")
 
 
 def package_order(component):
@@ -205,10 +259,10 @@ def package_order(component):
     if package is None:
         raise RuleError(f"[Component] {component.name} has no [Package]")
     found = []
-    for name in ("r_pkg", "l_pkg", "c_pkg"):
+    for name, unit in PACKAGE_UNITS.items():
         found += magnitude_findings(MAGNITUDE_ORDER, component.name,
                                     f"[Package] {name.capitalize()}",
-                                    getattr(package, name))
+                                    getattr(package, name), unit=unit)
     return found
 
 
@@ -508,20 +562,20 @@ def lc_range(component, td_zo):
 
 
 def parse_line(text):
-    """TD,ZO with each one value or typ/min/max, NA allowed in min and max."""
+    """TD,ZO with each one value or typ/min/max, NA allowed in min and max.
+
+    The values come from the command line, so only the scale letters and
+    the units s and ohm may follow the numbers.
+    """
     parts = text.split(",")
     if len(parts) != 2:
-        raise RuleError(f"line {text!r} must be TD,ZO")
+        raise RuleError(f"--line {text!r} must be TD,ZO")
     corners = []
-    for label, part in zip(("Td", "Zo"), parts):
-        fields = part.strip().split("/")
-        if len(fields) not in (1, 3):
-            raise RuleError(f"{label} {part!r} must be one value or typ/min/max")
+    for label, part, unit in zip(("--line Td", "--line Zo"), parts, ("s", "ohm")):
         try:
-            values = [parse_value(field.strip()) for field in fields]
+            corners.append(Corners(*parse_option_corners(part.strip(), unit, label)))
         except NumberFormatError as error:
-            raise RuleError(f"{label}: {error}") from error
-        corners.append(Corners(*values))
+            raise RuleError(str(error)) from error
     return tuple(corners)
 
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# units.py   IBIS numbers: scale suffixes, unit letters, NA
+# units.py   IBIS and command-line numbers: suffixes, units, NA
 # =============================================================================
 
 # IBIS suffixes differ from SPICE's: M is mega, m is milli, and there is no
@@ -124,3 +124,63 @@ def format_number(value, unit="", digits=DIGITS):
     if suffix is None:
         suffix = f"e{engineering}"
     return f"{sign}{whole}.{fraction}{suffix}{unit}"
+
+
+# -----------------------------------------------------------------------------
+# Command-line values
+# -----------------------------------------------------------------------------
+
+# Command-line values are stricter than IBIS numbers. Only the option's own
+# unit may follow the scale letter, so a slip such as 10q for 10p is refused
+# instead of being read as 10 F.
+OPTION_EXAMPLES = {"F": "10p or 10pF", "s": "20n or 20ns", "ohm": "50 or 50ohm",
+                   "V": "1.2 or 1.2V", "Hz": "100M or 100MHz"}
+
+# Units are matched as written, because 100mhz for 100 MHz would read as
+# 0.1 Hz if case were ignored.
+UNIT_SPELLINGS = {"F": ("F",), "s": ("s",), "ohm": ("ohm", "Ohm"), "V": ("V",),
+                  "Hz": ("Hz",)}
+SCALE_LETTERS = " ".join(SUFFIXES)
+
+OPTION_NUMBERS = (f"Numbers on the command line take an IBIS scale letter ({SCALE_LETTERS}, "
+                  "case-sensitive, so M is mega and m is milli) and may end with the "
+                  "option's unit as written here (F, s, ohm or Ohm, V, Hz). Any other "
+                  "letter is refused.")
+
+
+def option_syntax(unit):
+    example = OPTION_EXAMPLES.get(unit, f"1{unit}")
+    return (f"expected a number, an optional scale letter ({SCALE_LETTERS}) and an "
+            f"optional {unit}, such as {example}")
+
+
+def parse_option_number(text, unit, what):
+    """Float value of a command-line number in the given unit.
+
+    >>> parse_option_number("10pF", "F", "c")
+    1e-11
+    >>> parse_option_number("20ns", "s", "--stop")
+    2e-08
+    """
+    token = text.strip()
+    try:
+        _, _, tail = split_number(token)
+    except NumberFormatError:
+        tail = None
+    if tail is None or (tail and tail not in UNIT_SPELLINGS.get(unit, (unit,))):
+        raise NumberFormatError(f"{what} {text!r}: {option_syntax(unit)}")
+    try:
+        return _float(token)
+    except NumberFormatError as error:
+        raise NumberFormatError(f"{what}: {error}") from None
+
+
+def parse_option_corners(text, unit, what):
+    """One value, or typ/min/max with NA allowed in min and max."""
+    fields = [field.strip() for field in text.split("/")]
+    if len(fields) not in (1, 3):
+        raise NumberFormatError(f"{what} {text!r} must be one value or typ/min/max")
+    values = [parse_option_number(fields[0], unit, what)]
+    for field in fields[1:]:
+        values.append(None if is_na(field) else parse_option_number(field, unit, what))
+    return values

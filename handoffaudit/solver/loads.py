@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from typing import Union
 
-from handoffaudit.ibis.units import NumberFormatError, parse_number
+from handoffaudit.ibis.units import NumberFormatError, parse_option_number
 from handoffaudit.solver.pad import SolverError
 
 
@@ -68,6 +68,9 @@ def describe(load):
 LOAD_SYNTAX = ("r=OHM[,v=VOLT] | c=FARAD | open | "
                "line=OHM,SECOND[,r=OHM[,v=VOLT] | ,c=FARAD | ,open]")
 
+# Units of the load fields
+FIELD_UNITS = {"r": "ohm", "v": "V", "c": "F"}
+
 
 def parse_load(text):
     """A load from text such as r=50,v=0, c=10p or line=50,0.4n,c=2p."""
@@ -76,8 +79,8 @@ def parse_load(text):
         if parts[0].lower().startswith("line="):
             if len(parts) < 2:
                 raise SolverError("a line needs Zo and Td")
-            zo = number(parts[0][5:])
-            td = number(parts[1])
+            zo = number(parts[0][5:], "ohm", "line Zo")
+            td = number(parts[1], "s", "line Td")
             far = end(parts[2:]) if len(parts) > 2 else Open()
             return Line(td=td, zo=zo, far=far)
         return end(parts)
@@ -93,9 +96,9 @@ def end(parts):
             continue
         key, equals, value = part.partition("=")
         key = key.strip().lower()
-        if not equals or key not in ("r", "v", "c") or key in fields:
+        if not equals or key not in FIELD_UNITS or key in fields:
             raise SolverError(f"cannot read {part!r}")
-        fields[key] = number(value)
+        fields[key] = number(value, FIELD_UNITS[key], key)
     keys = set(fields)
     if keys == {"open"}:
         return Open()
@@ -106,8 +109,8 @@ def end(parts):
     raise SolverError(f"cannot read {','.join(parts)!r}")
 
 
-def number(text):
+def number(text, unit, what):
     try:
-        return parse_number(text.strip())
+        return parse_option_number(text, unit, what)
     except NumberFormatError as error:
         raise SolverError(str(error)) from None
