@@ -38,7 +38,7 @@ The faults below were found in the plan of handoffaudit before it was built. Eac
    * - R5
      - The Max-corner DC sweeps needed gmin stepping at every point.
      - high
-     - The cause is the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. Under it the tt sweep also steps gmin at every point and runs about 15 times slower, with currents that agree within 0.05% of max(|I|, 5 mA). The project's runs leave it out.
+     - The cause is the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. Under it the tt sweep also steps gmin at every point and runs about 15 times slower, with currents that agree within 0.05% of max(\|I\|, 5 mA). The project's runs leave it out.
      - The gmin-stepping count and analysis time of every run in ``build/raw/COLUMN/timing.csv``, summarised in ``doc/results.rst``.
    * - R6
      - Rerunning the transistor references for every fault doubled the CI time, and a pool per fault could start 40 ngspice runs.
@@ -163,3 +163,58 @@ The faults below were raised against the plan when the reference was to move to 
      - medium
      - Every table is judged after conversion to pin voltage. Reversals beyond the rails, which the clamp subtraction can leave, are reported as notes with their voltage and size (architecture section 7).
      - ``tests/test_rules.py`` (a table written against pin voltage gives notes, reversals just inside and just outside each rail, and no reversal between the rails on the reference build).
+
+5. Review of the reference after the first measurements
+-------------------------------------------------------
+
+The faults below were raised against the plan once the solver, the extraction and the timing bench had been measured. Each row gives the failing case, the fix taken into the design, and the test or run that covers it, or the reason why nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The table model missed the 5% timing rows at Typ, and the path for a Typ miss would have left the file with no model for the vi row to judge.
+     - high
+     - Parts left out are declared in ``signoff/misses.toml``, never decided by the build. A row lands with a model that meets it at Typ, and until then its pending row says that the gate is not built and gives the measured error.
+     - ``tests/test_misses.py`` (one test per path: Min miss, Max miss, Typ miss). The timing rows are not installed, and ``design:timing_bench`` states why with the table model's errors on the extracted pad (run T4).
+   * - R15
+     - The pin capacitance check judged the extraction by the kit's PAD figure, whose method the kit does not give, and passed a copy with the PAD wiring removed.
+     - high
+     - The kit's PAD figure is reported as a disagreement. PAD wiring is held to a layout calculation within 1.35 times, the PAD junctions to a hand calculation within 10%, and OUT and OE_N to the kit Liberty within 1.35 times.
+     - ``tests/test_wiring.py`` (PAD wiring removed and doubled fail), ``tests/test_junction.py`` and ``tests/test_netcheck.py`` (junction parameters doubled fail, limits on both sides), ``tests/test_extract.py`` (junctions scaled by 2 fail the area check, a dropped device on PAD fails LVS), and runs W1 and N1 of ``doc/results.rst`` section 7 on the clean netlist.
+   * - R16
+     - Two fixed waveforms cannot follow the pad's slew control, so the table model misses the timing rows on every corner.
+     - high
+     - The timing rows judge a gate-node model of the output stage, written as an ``[External Model]``, after a study at tt.
+     - Not built yet (``design:gate_node_model``, ``design:timing_bench``).
+   * - R17
+     - ``rise_fall_exchanged`` could not fail a row that reads no waveform table.
+     - high
+     - The row ``fixture_replay_error_pct`` plays the table model into its own build fixtures, and the fault is aimed at it.
+     - Not built yet (``design:fixture_replay``, ``design:fault_rise_fall``). The audit names the fault (``tests/test_audit.py``).
+   * - R18
+     - The junction check would have compared a figure holding overlap capacitance with junctions alone.
+     - high
+     - The junction part is C_comp less that of a copy with the PAD junction geometry set to zero, against area and sidewall terms by hand.
+     - ``tests/test_junction.py`` (the formula against one device by hand) and ``tests/test_netcheck.py`` (the kit's junction parameters doubled in a copied header fail at tt). A copy with the geometry doubled moves the hand figure with it, and the junction area check catches it instead.
+   * - R19
+     - A substrate-only calculation of the PAD wiring ignored shielding.
+     - high
+     - Overlap to the nearest other net per layer pair, the rest to substrate, and the perimeter. The three terms gave 1.451 times the extracted figure, so the calculation also takes the kit's sidewall and fringe rules, each held to a Magic run (``doc/results.rst`` section 7).
+     - ``tests/test_wiring.py`` (hand-worked overlap, shielding, sidewall and fringe cases, each reach just inside and outside its limit, PAD wiring removed and doubled).
+   * - R20
+     - LVS after the substitution failed the clean build on the ESD width and would stop the ``pulldown_length`` build.
+     - medium
+     - LVS runs before the edits that the fault patches. Before the substitution itself, netgen reports property errors on the drawn ESD device that it does not name, so LVS judges the substituted netlist with exactly the two ESD widths allowed (``design:lvs_order``).
+     - ``tests/test_extract.py`` (clean LVS, a changed width, exchanged nets and a dropped device), and the ``pulldown_length`` fault entry, which reaches ``vi_error_pct``.
+   * - R21
+     - The 2-core budget had no row for the gate-node characterisation.
+     - medium
+     - The study sizes the grid and the sharing of processes before the model is built at three corners.
+     - Not built yet (``design:gate_node_model``). The 2-core CI figure of this step is in ``doc/results.rst`` section 10.

@@ -4,7 +4,7 @@ Results
 1. Runs
 -------
 
-Every figure below comes from one of the runs listed here. The runs were made on the development machine (8 cores) at the three kit corners of the model. Unless a row says otherwise, the netlist is the kit's schematic netlist of ``sky130_fd_io__top_gpiov2`` with the one ESD substitution.
+Every figure below comes from one of the runs listed here. The runs were made on the development machine (8 cores) at the three kit corners of the model. The reference moved to the netlist extracted from the kit's layout with run B3. Runs B2, E1, K1, C1, T1 to T3, CI1 and CI2 used the kit's schematic netlist of ``sky130_fd_io__top_gpiov2`` with the one ESD substitution unless their row says otherwise, and the runs from B3 on use the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -49,11 +49,38 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - CI1
      - ``.ci/run`` on a clean clone of commit 7938da4 with an empty HOME, held to cores 0 and 1 by ``taskset``, while other ngspice runs used the machine
      - the budget of section 10
+   * - B3
+     - ``make check JOBS=4`` in the working tree, with the extracted netlist as the reference
+     - netlist copy, extraction with LVS, junction area, port order and wiring checks, three ngspice runs per corner on the extracted netlist, the IBIS file, ``check`` and the audit of the handed-over sample
+   * - X2
+     - ``python -m handoffaudit netlist --extracted`` on the kept Magic output of run X1
+     - the post-processing, LVS and checks of this step, and the bytes of the committed netlist
+   * - L1
+     - netgen with the kit's setup on scratch copies of the LVS inputs, with the drawn ESD device on both sides and its parameters cut down step by step
+     - the order of LVS and the ESD substitution
+   * - W1
+     - ``python -m handoffaudit.kit.wiring tests/cases/sky130_fd_io__top_gpiov2_extracted.spice``, and Magic runs of the flat layout with copies of the technology file that leave out one kind of rule each
+     - the PAD wiring capacitance check
+   * - N1
+     - ``python -m handoffaudit netcheck --netlist build/netlist/sky130_fd_io__top_gpiov2_extracted.spice --columns typ,min,max --jobs 2``
+     - the PAD junction and the OUT and OE_N pin capacitance checks
+   * - K3
+     - ``python -m handoffaudit.characterise.kitcap --netlist tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --columns typ,min,max --jobs 2``
+     - the extracted netlist with its PAD wiring out and its PAD junctions scaled toward the kit's PAD capacitance, and the study of section 8 on it and on the full extracted netlist
+   * - SG1
+     - ``taskset -c 0-3 signoff run signoff/gpio.toml`` in the working tree of run B3, beside the runs of K3 and N1
+     - the ``vi`` rows and the three planted faults on the extracted reference
+   * - S1
+     - ``python3 -m benches.solver`` at each corner, by hand in the working tree of run B3, after the behavioural deck's T line returned to ngspice's default breakpoint control
+     - the ``solver`` rows on the extracted reference
+   * - T4
+     - ``python3 -m benches.timing`` at each corner, by hand in the working tree of run B3, with ``SIGNOFF_HEADER`` holding signoff's model header of the corner and ``SIGNOFF_NETLIST`` the committed extracted netlist
+     - the timing bench and the switching coefficients of section 11 on the extracted reference
 
 2. V-I tables
 -------------
 
-The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B2, and the ``vi_error_pct`` figure of run B2's signoff. The figure is 100 |dI| / max(|I|, 5 mA) at the midpoint of every interval of every table, against a fresh DC run of the fixture netlist, and its limit is 2.
+The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B3, and the ``vi_error_pct`` figure of run SG1. The figure is 100 \|dI\| / max(\|I\|, 5 mA) at the midpoint of every interval of every table, against a fresh DC run of the committed extracted netlist, and its limit is 2. Run B2 on the schematic netlist gave 1.07, 1.01 and 1.05.
 
 .. list-table::
    :header-rows: 1
@@ -65,32 +92,32 @@ The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B
      - Max
      - Limit
    * - ``[Pulldown]`` rows
-     - 36
-     - 36
-     - 36
+     - 35
+     - 35
+     - 35
      - 100
    * - ``[Pullup]`` rows
-     - 37
-     - 37
-     - 37
+     - 36
+     - 36
+     - 36
      - 100
    * - ``[GND Clamp]`` rows
-     - 47
-     - 47
-     - 47
+     - 41
+     - 41
+     - 41
      - 100
    * - ``[POWER Clamp]`` rows
-     - 44
-     - 44
-     - 44
+     - 37
+     - 37
+     - 37
      - 100
    * - ``vi_error_pct``
-     - 1.07
-     - 1.01
-     - 1.05
+     - 1.02
+     - 1.03
+     - 1.29
      - 2
 
-The three columns of a table share one voltage axis from -5.5 to 11 V, so the row counts are equal by construction. Rows are chosen to stay within 1% or 50 uA of the swept current, half the limit, so figures near 1% are expected where the current bends between swept points. The worst points lie in the clamp knees.
+The three columns of a table share one voltage axis from -5.5 to 11 V, so the row counts are equal by construction. Rows are chosen to stay within 1% or 50 uA of the swept current, half the limit, so figures near 1% are expected where the current bends between swept points. The worst points lie in the clamp knees: ``[GND Clamp]`` at -0.67 V (typ) and -0.55 V (min), and ``[Pullup]`` at a table voltage of -1.22 V (max).
 
 3. Clamp order
 --------------
@@ -100,7 +127,7 @@ The off-state current at a pin voltage of -0.8 V (run K1) is -110.7 mA at tt, -9
 4. C_comp
 ---------
 
-C_comp is the charge over swing from 0 V to Vcc with the driver off and the input buffer disabled (INP_DIS high), from the AC run at 1 MHz at 11 bias points (run B2). The typ column holds the tt corner's own value, the min column the least and the max column the greatest of the three corners. The kit Liberty gives the PAD pin 1.117 pF (tt), 1.163 pF (ss) and 1.048 pF (ff). That figure is compared with the extracted netlist's in section 7.
+C_comp is the charge over swing from 0 V to Vcc with the driver off and the input buffer disabled (INP_DIS high), from the AC run at 1 MHz at 11 bias points (run B3). The typ column holds the tt corner's own value, the min column the least and the max column the greatest of the three corners. The kit Liberty gives the PAD pin 1.117 pF (tt), 1.163 pF (ss) and 1.048 pF (ff), and section 7 compares it with the extracted netlist's figure.
 
 .. list-table::
    :header-rows: 1
@@ -110,21 +137,21 @@ C_comp is the charge over swing from 0 V to Vcc with the driver off and the inpu
      - tt corner
      - ss corner
      - ff corner
-   * - C_comp (pF, B2)
-     - 0.5726
-     - 0.5690
-     - 0.5754
+   * - C_comp (pF, B3)
+     - 1.9465
+     - 1.9922
+     - 1.8764
    * - IBIS column
      - Typ
-     - Min
      - Max
+     - Min
 
-As a second simulation, a driver-off ramp of the pin from 0 V to Vcc in 20 ns gives 0.5919, 0.5793 and 0.6001 pF as charge over swing (run K1), 3.4%, 1.8% and 4.3% above the AC figures. The unit test holds the two within 5% at tt. With the input buffer enabled, one AC bias point at 1.32 V gave 0.911 and 0.562 pF in two otherwise equal runs of the study deck while run K1 was prepared, because the Schmitt trigger draws a charge spike near its trip point, which is why the buffer is disabled.
+As a second simulation, the driver-off ramp of the pin from 0 V to Vcc of run N1 gives 1.9624, 1.9881 and 1.8975 pF as charge over swing, within 1.2% of the AC figures, and the unit test holds the two within 5% at tt. Run B2 on the schematic netlist gave 0.5726, 0.5690 and 0.5754 pF. With the input buffer enabled, one AC bias point at 1.32 V gave 0.911 and 0.562 pF in two otherwise equal runs of the study deck on the schematic netlist while run K1 was prepared, because the Schmitt trigger draws a charge spike near its trip point, which is why the buffer is disabled.
 
 5. Waveforms and [Ramp]
 -----------------------
 
-Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground or to the column's Vcc, with time 0 at the edge's 50% point. The pad's drive keeps growing for about 150 ns after the edge, so every run covers 600 ns, and each table ends once the pad has stayed within 0.1% of its swing for 20 samples. The table below gives the points kept in each table (within 0.5% of the swing of the run) and its last time, from run B2.
+Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground or to the column's Vcc, with time 0 at the edge's 50% point. The pad's drive keeps growing for about 150 ns after the edge, so every run covers 600 ns, and each table ends once the pad has stayed within 0.1% of its swing for 20 samples. The table below gives the points kept in each table (within 0.5% of the swing of the run) and its last time, from run B3.
 
 .. list-table::
    :header-rows: 1
@@ -134,19 +161,19 @@ Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground o
      - Points
      - Last time (ns)
    * - ``[Rising Waveform]``, 50 ohm to 0 V
-     - 42
-     - 261.3
+     - 38
+     - 340.0
    * - ``[Rising Waveform]``, 50 ohm to Vcc
-     - 27
-     - 12.7
+     - 26
+     - 10.4
    * - ``[Falling Waveform]``, 50 ohm to 0 V
-     - 29
-     - 11.2
+     - 26
+     - 23.1
    * - ``[Falling Waveform]``, 50 ohm to Vcc
-     - 33
-     - 335.9
+     - 26
+     - 268.3
 
-The ``[Ramp]`` entries of run B2 are given below as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
+The ``[Ramp]`` entries of run B3 are given below as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
 
 .. list-table::
    :header-rows: 1
@@ -157,39 +184,51 @@ The ``[Ramp]`` entries of run B2 are given below as the 20 to 80% swing over its
      - Min
      - Max
    * - dV/dt_r (V/ns)
-     - 0.908/1.928
-     - 0.664/2.223
-     - 2.172/8.616
+     - 0.860/2.201
+     - 0.626/3.026
+     - 2.133/13.169
    * - dV/dt_f (V/ns)
-     - 1.544/5.593
-     - 1.229/11.455
-     - 2.863/6.184
+     - 1.552/8.104
+     - 1.243/13.288
+     - 2.868/4.397
 
-The rising edge at the ff corner reaches half of its swing 2 ns after the OUT edge and then rises slowly, to 80% at 10 ns and 95% at 20 ns. Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every waveform's first and last points lie within 0.26% of the swing of the DC load-line intersection of the V-I tables and the fixture (run B2, ``python -m handoffaudit check``), against a limit of 2%.
+The rising edge at the ff corner into 50 ohm to ground reaches half of its swing 3.1 ns after the OUT edge and then rises slowly, to 80% at 15.5 ns and 95% at 33.5 ns (run B3). Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every ``[Ramp]`` lies within 1.75% of the 20 to 80% time of its waveform, and every waveform's first and last points lie within 0.30% of the swing of the DC load-line intersection of the V-I tables and the fixture (run B3, ``python -m handoffaudit check``), against limits of 5% and 2%.
 
 6. Run time
 -----------
 
-The ngspice analysis time of each DC run of B2 is given below, from the ``rusage`` report in its log, with the count of gmin-stepping starts. The V-t runs came from the cache of run C1, where each took 23 to 33 s of analysis. Each ngspice process of the plain netlist also spends about 50 s reading the kit models and expanding the pad's devices before it solves anything.
+The ngspice analysis time of each run of B3 is given below, from the ``rusage`` report in its log, with the count of gmin-stepping starts. Each ngspice process of the extracted netlist also spends about 35 s reading the kit models and expanding the pad's devices before it solves anything (elapsed less analysis time of the ``vi`` bench runs of SG1). Run B2 on the schematic netlist took 144.3, 126.0 and 262.6 s for the DC runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 14 16 16 16 16
 
    * - Run
-     - Points
+     - Points (typ)
      - Typ (s)
      - Min (s)
      - Max (s)
      - gmin starts (typ, min, max)
    * - dc (three V-I states and C_comp)
      - 2603
-     - 144.3
-     - 126.0
-     - 262.6
-     - 26, 27, 50
+     - 135.9
+     - 121.6
+     - 292.3
+     - 15, 11, 47
+   * - vt_rising (both fixtures)
+     - 917
+     - 144.4
+     - 39.2
+     - 71.7
+     - 2, 1, 2
+   * - vt_falling (both fixtures)
+     - 1029
+     - 266.9
+     - 35.9
+     - 67.8
+     - 2, 0, 2
 
-The gmin stepping at every point that design review item R5 reported comes from the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. In run E1 the tt sweep with that setting stepped gmin 41 times in 41 points and took 77 s of analysis, against one start and 4.6 s without it. The currents of the two differed by at most 9.4 uA, which is 0.043% of max(|I|, 5 mA). The project's runs leave that setting out.
+The gmin stepping at every point that design review item R5 reported comes from the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. In run E1 the tt sweep with that setting stepped gmin 41 times in 41 points and took 77 s of analysis, against one start and 4.6 s without it. The currents of the two differed by at most 9.4 uA, which is 0.043% of max(\|I\|, 5 mA). The project's runs leave that setting out.
 
 7. Extracted netlist
 --------------------
@@ -524,6 +563,123 @@ The pad currents of the two netlists at the study's four voltages are given belo
 
 Each study process took 8 to 11 minutes on the plain netlist and 13 to 16 minutes on the extracted one, one thread each.
 
+8.1 Extracted netlist at the kit's PAD capacitance
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Run K3 took the 202 capacitors on PAD (576 fF) out of the extracted netlist and scaled ad and pd of every drain on PAD, and as and ps of every source on PAD, by one factor per corner. The factor is solved by a straight line through two driver-off C_comp runs at factors 1 and 0.5, each measured as the charge over swing of a ramp from 0 V to Vcc with INP_DIS high. A third run at the solved factor must land within 1% of the kit value. Where the line asks for a factor of zero or less, the third run is made at a factor of 0.01 instead, and the kit value counts as out of reach. The C_comp of every run is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 16 16 24 18
+
+   * - Corner
+     - Kit (pF)
+     - Factor 1 (pF)
+     - Factor 0.5 (pF)
+     - Third run (pF)
+     - Over the kit
+   * - typ
+     - 1.117
+     - 1.405
+     - 1.272
+     - 1.156 at 0.01
+     - 3.46%
+   * - min
+     - 1.163
+     - 1.431
+     - 1.278
+     - 1.175 at 0.123775
+     - 1.00%
+   * - max
+     - 1.048
+     - 1.340
+     - 1.237
+     - 1.147 at 0.01
+     - 9.45%
+
+Only the ss corner reaches the kit value, at 0.999% above it. At tt and ff the line through the first two runs meets the kit value at factors of -0.085 and -0.415, and with 4.27 um2 of PAD junction left the pin still holds 1.156 and 1.147 pF, so the kit's figure cannot be met by this transform. The charge that stays on the pin is outside the transform: the overlap and gate edge of the 560 um of transistor width on PAD, and the nets that the metal resistors to PAD_A_NOESD_H and the ten poly resistors tie to the pin, which carry 269 fF of wiring and 53.55 um2 of junction in the netlist. Note that C_comp is not linear in the factor. At ss it falls by 0.306 pF per unit of factor between 1 and 0.5 and by 0.275 pF below 0.5.
+
+The study of section 8 was run on the reduced netlist of each corner, which at tt and ff is the one at a factor of 0.01 and so 3.5% and 9.5% above the kit value, and on the full extracted netlist, whose figures repeat run K2. The median of the absolute error is given below at the four lightest loads (1.06 to 3.51 pF) and at all seven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 12 12 12 12 12 12
+
+   * - Table (%)
+     - Loads
+     - Extracted typ
+     - Reduced typ
+     - Extracted min
+     - Reduced min
+     - Extracted max
+     - Reduced max
+   * - cell_rise
+     - 1 to 4
+     - 2.6
+     - 9.0
+     - 5.3
+     - 14.3
+     - 5.6
+     - 8.9
+   * - cell_rise
+     - 1 to 7
+     - 2.8
+     - 6.9
+     - 5.6
+     - 11.1
+     - 4.9
+     - 5.4
+   * - cell_fall
+     - 1 to 4
+     - 8.8
+     - 3.4
+     - 2.4
+     - 11.6
+     - 15.4
+     - 5.2
+   * - cell_fall
+     - 1 to 7
+     - 8.3
+     - 3.1
+     - 2.8
+     - 6.8
+     - 14.6
+     - 6.0
+   * - rise_transition
+     - 1 to 4
+     - 3.8
+     - 15.0
+     - 9.6
+     - 31.4
+     - 26.0
+     - 4.6
+   * - rise_transition
+     - 1 to 7
+     - 4.2
+     - 12.0
+     - 8.6
+     - 16.8
+     - 23.8
+     - 2.9
+   * - fall_transition
+     - 1 to 4
+     - 18.5
+     - 2.6
+     - 5.6
+     - 12.2
+     - 34.4
+     - 11.0
+   * - fall_transition
+     - 1 to 7
+     - 17.1
+     - 2.8
+     - 5.2
+     - 10.5
+     - 19.3
+     - 5.5
+
+The lower pin capacitance brings the falling edge at tt and both edges at ff close to the kit. The reduced pad is faster than the kit in every table at ss, with signed medians of -6.8 to -31.4%, and on the rising edge at tt, with -9.0 and -15.0% at the four lightest loads, so no single pin capacitance matches the kit's four tables at every corner. This figure is reported and no gate applies to it. Each study process took 10.5 to 14 minutes, one thread each, while other runs used the machine.
+
 9. Convergence of the V-t runs
 ------------------------------
 
@@ -598,7 +754,7 @@ The projection of the next step without the timing rows was about 55 minutes. Ru
 11. Solver and timing bench
 ---------------------------
 
-The ``solver`` bench of run B2 plays the reference model's column of each corner into the four timing loads, rising and falling, with the project's solver and with ngspice on the behavioural deck. The largest figures are given below against their limits.
+The ``solver`` bench of run S1 plays the extracted reference model's column of each corner into the four timing loads, rising and falling, with the project's solver and with ngspice on the behavioural deck. The largest figures are given below against their limits. Run B2 on the schematic netlist gave 0.0029, 0.0024 and 0.0026% and 0.0010, 0.0021 and 0.0016 ps.
 
 .. list-table::
    :header-rows: 1
@@ -610,105 +766,105 @@ The ``solver`` bench of run B2 plays the reference model's column of each corner
      - Max
      - Limit
    * - ``solver_wave_error_pct`` (% of swing)
-     - 0.0029
      - 0.0024
-     - 0.0026
+     - 0.0025
+     - 0.0024
      - 1
    * - ``solver_t50_error_ps``
-     - 0.0010
-     - 0.0021
-     - 0.0016
+     - 0.0015
+     - 0.0002
+     - 0.0027
      - 2
 
-The typ and min figures come from run B2, whose behavioural decks used reltol = 1e-6. With that setting the max deck of the 65 ohm line ran for 19 minutes without ending, so the decks now use reltol = 1e-5, and the max figures come from ``python3 -m benches.solver`` run by hand after that change. On a made-up model at typ the solver took 1.44 s of CPU against ngspice's 24.4 s on the same behavioural decks, a ratio of 0.059 (``python3 -m benches.solver --time-ratio typ``).
+The behavioural decks use reltol = 1e-5, because at 1e-6 one deck of run B2 ran for 19 minutes without ending. Their T lines had taken abs = 1e6, and in run SG1 the max deck of the 50 ohm line with the extracted model, whose tables end at 340 ns, stalled between 250 and 270 ns and never ended (cut to 250 ns it took 3.6 s). With ngspice's default breakpoint control the same deck took 10 s, and every deck of run S1 ended within 71 s. On a made-up model at typ the solver took 1.44 s of CPU against ngspice's 24.4 s on the same behavioural decks, a ratio of 0.059 (``python3 -m benches.solver --time-ratio typ``, run B2).
 
-The ``timing`` bench holds the playback to the transistor pad of the plain netlist. Run T1 gives the errors below (100 |IBIS - pad| / pad), the worst edge per load. They equal those of run B2 of the previous step to the printed digits. The playback misses the 5% bound at every corner, mostly on the 20 to 80% time of the falling edge, where it is 5 to 10% fast into the capacitive loads and 7 to 9% slow into 33 ohm. Its rows are therefore not installed in the signoff configuration, and the miss stands in ``signoff/pending`` as ``design:timing_bench``.
+The ``timing`` bench holds the playback to the transistor pad. Run T4 gives the errors below on the extracted reference (100 \|IBIS - pad\| / pad), the worst edge per load, beside run T1 on the schematic netlist. The typ column of run T4 is missing: the typ transistor reference ran its first seven edges in about 2 minutes each and then did not end on the falling edge into the 50 ohm line. That edge alone, run again with ngspice's default line breakpoints, with abs = 1e3, with abs = 1e6 and with Gear integration, went past 10 minutes each and was stopped. On the extracted pad the playback misses the 5% bound at min and max, on the 20 to 80% time of the falling edge at every load but the 65 ohm line at max, and on the 50% time into 33 ohm at max. Its rows are therefore not installed in the signoff configuration, and the miss stands in ``signoff/pending`` as ``design:timing_bench``.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 11 11 11 11 11 11
 
-   * - Load, worst edge
-     - Typ t50
-     - Typ t2080
-     - Min t50
-     - Min t2080
-     - Max t50
-     - Max t2080
-   * - 33 ohm to VDDIO / 2 (%)
-     - 3.9
-     - 6.9
-     - 3.4
-     - 7.5
-     - 9.3
-     - 9.2
-   * - 10 pF (%)
-     - 0.6
-     - 9.5
-     - 1.0
-     - 9.6
-     - 0.2
-     - 7.9
-   * - 50 ohm line, Td 0.4 ns, 2 pF (%)
-     - 0.7
-     - 7.4
-     - 0.6
-     - 7.3
-     - 0.8
-     - 14.1
-   * - 65 ohm line, Td 1 ns, 10 pF (%)
-     - 1.5
-     - 5.3
-     - 1.9
-     - 10.0
-     - 0.7
-     - 5.3
+   * - Load, worst edge (%)
+     - T1 typ t50, t2080
+     - T1 min t50, t2080
+     - T1 max t50, t2080
+     - T4 typ
+     - T4 min t50, t2080
+     - T4 max t50, t2080
+   * - 33 ohm to VDDIO / 2
+     - 3.9, 6.9
+     - 3.4, 7.5
+     - 9.3, 9.2
+     - not run
+     - 3.7, 8.0
+     - 9.3, 9.6
+   * - 10 pF
+     - 0.6, 9.5
+     - 1.0, 9.6
+     - 0.2, 7.9
+     - not run
+     - 1.3, 8.6
+     - 0.5, 9.4
+   * - 50 ohm line, Td 0.4 ns, 2 pF
+     - 0.7, 7.4
+     - 0.6, 7.3
+     - 0.8, 14.1
+     - not run
+     - 1.3, 9.5
+     - 0.8, 6.2
+   * - 65 ohm line, Td 1 ns, 10 pF
+     - 1.5, 5.3
+     - 1.9, 10.0
+     - 0.7, 5.3
+     - not run
+     - 1.2, 12.2
+     - 0.6, 3.4
 
-The cause was measured in the same run. At a load placed at the pin, the pad's own switching coefficient follows from the pin current less C_comp, the clamps and the other driver, divided by the driver's V-I table (Kd for a falling edge, Ku for a rising one). The bench prints its ratio to the coefficient that the two 50 ohm fixtures give, from the later of the 20% time and the time that coefficient reaches 0.05 up to the 80% time. The least and greatest ratios are given below.
+The cause was measured in runs T1 and T4. At a load placed at the pin, the pad's own switching coefficient follows from the pin current less C_comp, the clamps and the other driver, divided by the driver's V-I table (Kd for a falling edge, Ku for a rising one). The bench prints its ratio to the coefficient that the two 50 ohm fixtures give, from the later of the 20% time and the time that coefficient reaches 0.05 up to the 80% time. The least and greatest ratios are given below, from run T1 on the schematic netlist and run T4 on the extracted one.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 12 12 12 12 12 12
 
    * - Load and edge
-     - Typ least
-     - Typ greatest
-     - Min least
-     - Min greatest
-     - Max least
-     - Max greatest
+     - T1 typ
+     - T1 min
+     - T1 max
+     - T4 typ
+     - T4 min
+     - T4 max
    * - 33 ohm, rising
-     - 0.632
-     - 1.119
-     - 0.673
-     - 1.116
-     - 0.591
-     - 1.304
+     - 0.632 to 1.119
+     - 0.673 to 1.116
+     - 0.591 to 1.304
+     - not run
+     - 0.671 to 1.173
+     - 0.542 to 1.307
    * - 33 ohm, falling
-     - 0.561
-     - 1.099
-     - 0.628
-     - 1.088
-     - 0.569
-     - 1.085
+     - 0.561 to 1.099
+     - 0.628 to 1.088
+     - 0.569 to 1.085
+     - not run
+     - 0.659 to 1.092
+     - 0.570 to 1.089
    * - 10 pF, rising
-     - 0.960
-     - 1.009
-     - 0.955
-     - 0.977
-     - 0.891
-     - 1.042
+     - 0.960 to 1.009
+     - 0.955 to 0.977
+     - 0.891 to 1.042
+     - not run
+     - 0.920 to 0.965
+     - 0.908 to 1.007
    * - 10 pF, falling
-     - 0.743
-     - 0.999
-     - 0.779
-     - 0.983
-     - 0.754
-     - 1.012
+     - 0.743 to 0.999
+     - 0.779 to 0.983
+     - 0.754 to 1.012
+     - not run
+     - 0.818 to 0.983
+     - 0.752 to 1.010
 
-A model of the form K(t) I(V) would give a ratio of 1 throughout. Into 10 pF the falling pad holds its pull-down at about 0.75 of the fixtures' coefficient while the pin swings fastest (4.35 ns at tt), so the playback discharges the load too fast. This fits the gate overlap of the output devices holding back their gate drive while the pin moves (architecture section 6), although the gate voltage itself was not probed. Into 33 ohm the ratio runs from about 0.6 early in the edge to 1.1 on the slow tail, where the partly driven pull-down carries more current at the load's pin voltage than the fixtures' voltages imply. Two fixed fixtures cannot follow either effect.
+A model of the form K(t) I(V) would give a ratio of 1 throughout. The extracted pad shows the same departure as the schematic one. Into 10 pF the falling pad holds its pull-down at about 0.75 to 0.82 of the fixtures' coefficient while the pin swings fastest, so the playback discharges the load too fast. This fits the gate overlap of the output devices holding back their gate drive while the pin moves (architecture section 6), although the gate voltage itself was not probed. Into 33 ohm the ratio runs from about 0.55 to 0.67 early in the edge to 1.1 to 1.3 on the slow tail, where the partly driven device carries more current at the load's pin voltage than the fixtures' voltages imply. Two fixed fixtures cannot follow either effect.
 
-The capacitive fixture, the first remedy of architecture section 6, was tried in run T2. The solver takes C_fixture into the K solve since this step (``tests/test_solver_model.py``). With both waveforms of each edge taken into 50 ohm with a fixture capacitor, the worst 20 to 80% error got no better at any corner, as listed below.
+The capacitive fixture, the first remedy of architecture section 6, was tried in run T2 on the schematic netlist. The solver takes C_fixture into the K solve since this step (``tests/test_solver_model.py``). With both waveforms of each edge taken into 50 ohm with a fixture capacitor, the worst 20 to 80% error got no better at any corner, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -770,9 +926,50 @@ Only the fixture that is nearly the 10 pF bench load itself comes near the bound
 12. QA rules and audit
 ----------------------
 
-``python -m handoffaudit check`` on the reference file of run B2 gives no error. Its notes are the end points (within 0.26% of the swing), Ro, Rs and the large-signal resistance of each column, and monotonic reversals of ``[Pullup]`` beyond the rails, which the clamp subtraction leaves and which stand in ``signoff/pending`` as ``design:pullup_reversal``.
+``python -m handoffaudit check`` on the reference file of run B3 gives 52 findings and no error. Its notes are the end points (within 0.30% of the swing), the ``[Ramp]`` match, Ro, Rs and the large-signal resistance of each column, and the monotonic reversals that the clamp subtraction leaves beyond the rails. Every reversal lies beyond the rails, as the table below gives them, and none reaches between 0 V and the column's Vcc (``tests/test_rules.py``), which architecture section 7 allows as reported notes.
 
-The audit of each planted fault's IBIS file against the reference (``tests/test_audit.py``, on the build of a clean clone of commit 4e4ae26) named the keywords and columns below.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 36 30
+
+   * - Table
+     - Column
+     - Pin voltage (V)
+     - Current into the pin (mA)
+   * - ``[Pullup]``
+     - typ
+     - -3.30 to -1.13
+     - -35.72 to -35.88
+   * - ``[Pullup]``
+     - typ
+     - 4.26 to 4.70
+     - 32.73 to 22.13
+   * - ``[Pullup]``
+     - min
+     - -3.60 to -0.65
+     - -23.56 to -25.03
+   * - ``[Pullup]``
+     - min
+     - 3.89 to 4.30
+     - 21.44 to 16.04
+   * - ``[Pullup]``
+     - max
+     - 6.57 to 7.15
+     - 56.38 to 34.36
+   * - ``[Pulldown]``
+     - typ
+     - -0.915 to -0.70
+     - -58.40 to -63.23
+   * - ``[Pulldown]``
+     - min
+     - -0.76 to -0.61
+     - -38.68 to -38.98
+   * - ``[Pulldown]``
+     - max
+     - -1.00 to -0.825
+     - -101.47 to -113.51
+
+The audit of each planted fault's IBIS file against the reference (``tests/test_audit.py``, on the build of a clean clone of commit 4e4ae26, schematic netlist) named the keywords and columns below. On the extracted reference of run B3 the ``pulldown_length`` sample, characterised again at typ, also gives an error in the max column, which the fault leaves alone: the typ data re-select the V-I rows and waveform times that all columns share, and the max rising 20 to 80% time into the 50 ohm line then moves 5.2% against the 5% limit. That case is a listed miss (``design:audit_resampled``).
 
 .. list-table::
    :header-rows: 1

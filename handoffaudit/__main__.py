@@ -10,6 +10,17 @@ from handoffaudit.ibis.model import COLUMNS
 from handoffaudit.ibis.units import OPTION_NUMBERS
 
 
+def column_list(text, empty=True):
+    """IBIS columns from a comma list; empty only where the command allows it."""
+    columns = [column for column in text.split(",") if column]
+    for column in columns:
+        if column not in COLUMNS:
+            raise SystemExit(f"unknown column {column!r}; known: {', '.join(COLUMNS)}")
+    if not columns and not empty:
+        raise SystemExit("no columns given")
+    return columns
+
+
 def command_netlist(arguments):
     from handoffaudit.kit import extract, netlist
     if not arguments.extracted:
@@ -34,10 +45,7 @@ def command_netlist(arguments):
 def command_build(arguments):
     from handoffaudit.characterise import build
     from handoffaudit.ibis import writer
-    columns = [column for column in arguments.columns.split(",") if column]
-    for column in columns:
-        if column not in COLUMNS:
-            raise SystemExit(f"unknown column {column!r}; known: {', '.join(COLUMNS)}")
+    columns = column_list(arguments.columns)
     if columns:
         build.characterise(columns, netlist=Path(arguments.netlist), jobs=arguments.jobs)
     package = build.load_package(arguments.package) if arguments.package else None
@@ -72,12 +80,7 @@ def command_check(arguments):
 def command_study(arguments):
     from handoffaudit.characterise import runner, study
     from handoffaudit.kit import liberty
-    columns = [column for column in arguments.columns.split(",") if column]
-    for column in columns:
-        if column not in COLUMNS:
-            raise SystemExit(f"unknown column {column!r}; known: {', '.join(COLUMNS)}")
-    if not columns:
-        raise SystemExit("no columns given")
+    columns = column_list(arguments.columns, empty=False)
     try:
         study.run_study(Path(arguments.netlist), arguments.label, columns, jobs=arguments.jobs)
     except (study.StudyError, liberty.LibertyError, runner.RunError) as error:
@@ -87,12 +90,7 @@ def command_study(arguments):
 def command_netcheck(arguments):
     from handoffaudit.characterise import netcheck, runner, study
     from handoffaudit.kit import corners, junction, liberty, netlist
-    columns = [column for column in arguments.columns.split(",") if column]
-    for column in columns:
-        if column not in COLUMNS:
-            raise SystemExit(f"unknown column {column!r}; known: {', '.join(COLUMNS)}")
-    if not columns:
-        raise SystemExit("no columns given")
+    columns = column_list(arguments.columns, empty=False)
     try:
         _, failures = netcheck.run_netcheck(Path(arguments.netlist), columns,
                                             jobs=arguments.jobs)

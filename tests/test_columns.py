@@ -95,3 +95,17 @@ def test_package_columns(tmp_path):
 def test_garbled_package_fails(tmp_path, text, message):
     with pytest.raises(build.BuildError, match=message):
         build.load_package(package_file(tmp_path, text))
+
+
+# -----------------------------------------------------------------------------
+# Column lists of the command line
+# -----------------------------------------------------------------------------
+
+def test_column_list():
+    from handoffaudit.__main__ import column_list
+    assert column_list("max,typ") == ["max", "typ"]
+    assert column_list("") == []
+    with pytest.raises(SystemExit, match="no columns given"):
+        column_list("", empty=False)
+    with pytest.raises(SystemExit, match="unknown column 'nokit'"):
+        column_list("typ,nokit")

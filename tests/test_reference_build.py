@@ -137,3 +137,19 @@ def test_fault_patch_applies(patch):
     result = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-i", str(patch)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Run order
+# -----------------------------------------------------------------------------
+
+def test_longest_runs_go_first():
+    from types import SimpleNamespace
+    names = ["typ/dc", "typ/vt_rising", "max/vt_falling", "nokit/dc", "max/dc", "min/dc"]
+    ordered = [run.name for run in build.longest_first(
+        [SimpleNamespace(name=name) for name in names])]
+    assert ordered == ["max/dc", "min/dc", "typ/dc", "max/vt_falling", "typ/vt_rising",
+                       "nokit/dc"]
+    assert [run.name for run in build.longest_first(
+        [SimpleNamespace(name=name) for name in reversed(names)])][:3] == \
+        ["max/dc", "min/dc", "typ/dc"]

@@ -62,10 +62,22 @@ def characterise(columns, netlist=NETLIST, build=BUILD, jobs=None):
     """Run ngspice for the given columns and write their raw tables."""
     corners = {column: kit_corners.load(column) for column in columns}
     runs = [run for corner in corners.values() for run in column_runs(corner, netlist, build)]
-    results = runner.execute_all(runs, cache_dir=build / "cache", jobs=jobs)
+    results = runner.execute_all(longest_first(runs), cache_dir=build / "cache", jobs=jobs)
     for column, corner in corners.items():
         write_raw(corner, {name.split("/")[1]: paths for name, paths in results.items()
                            if name.startswith(column + "/")}, build)
+
+
+# Relative run time by column and run, from the 2-core CI runs of the
+# extracted pad. The pool takes runs in order, so the longest go first and
+# no core idles through the last one.
+RUN_ORDER = ("max/dc", "min/dc", "typ/dc", "max/vt_rising", "max/vt_falling",
+             "typ/vt_falling", "min/vt_rising", "typ/vt_rising", "min/vt_falling")
+
+
+def longest_first(runs):
+    rank = {name: index for index, name in enumerate(RUN_ORDER)}
+    return sorted(runs, key=lambda run: rank.get(run.name, len(rank)))
 
 
 def log_figures(log_path):
