@@ -251,7 +251,7 @@ def main():
     corner = kit_corners.load(os.environ["SIGNOFF_CORNER"])
     work = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist_text = runner.included_text(os.environ["SIGNOFF_NETLIST"])
     model = read_file(IBIS_PATH).model(MODEL_NAME)
 
     needed = pins_needed(model, corner)

@@ -275,3 +275,43 @@ def test_key_ignores_the_copy_path():
     first = run("/a/build/netlist.spice", "M1 d g s b n")
     assert first.key() == run("/copy/of/a/build/netlist.spice", "M1 d g s b n").key()
     assert first.key() != run("/a/build/netlist.spice", "M1 d g s b p").key()
+
+
+# -----------------------------------------------------------------------------
+# Keys of netlists that include the project's file
+# -----------------------------------------------------------------------------
+
+def wrapper(folder, body="X1 a b cell\n"):
+    folder.mkdir(parents=True)
+    (folder / "pad.spice").write_text(body)
+    (folder / "cells.spice").write_text(f'* cells\n.include "{folder / "pad.spice"}"')
+    return folder / "cells.spice"
+
+
+def test_included_text_is_the_same_in_every_copy(tmp_path):
+    first = wrapper(tmp_path / "one")
+    second = wrapper(tmp_path / "copy" / "two")
+    assert first.read_text() != second.read_text()
+    assert runner.included_text(first) == runner.included_text(second) == "* cells\nX1 a b cell"
+    assert runner.cache_key("deck", "h", runner.included_text(first)) == \
+        runner.cache_key("deck", "h", runner.included_text(second))
+
+
+def test_included_text_follows_the_included_file(tmp_path):
+    first = wrapper(tmp_path / "one")
+    other = wrapper(tmp_path / "two", body="X1 a b other\n")
+    assert runner.included_text(first) != runner.included_text(other)
+
+
+def test_included_text_relative_and_unquoted(tmp_path):
+    (tmp_path / "pad.spice").write_text("R1 a b 1k")
+    (tmp_path / "cells.spice").write_text(".INCLUDE pad.spice\n")
+    assert runner.included_text(tmp_path / "cells.spice") == "R1 a b 1k"
+
+
+def test_missing_included_file_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text('.include "/nokit/pad.spice"\n')
+    with pytest.raises(runner.RunError, match="cannot read /nokit/pad.spice"):
+        runner.included_text(tmp_path / "cells.spice")
+    with pytest.raises(runner.RunError, match="cannot read"):
+        runner.included_text(tmp_path / "nokit.spice")

@@ -65,6 +65,36 @@ def log_errors(text):
             if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
 
 
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+def included_text(path, depth=2):
+    """A file's text with its .include lines replaced by the files they name.
+
+    signoff hands a bench a netlist that only includes the project's file by
+    its absolute path, which differs in every copy of the project, so a key
+    of the bare text would never match in a fault's copy.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error}") from error
+    if depth == 0:
+        return text
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            included = Path(match.group(1))
+            if not included.is_absolute():
+                included = path.parent / included
+            lines.append(included_text(included, depth - 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def cache_key(deck, header, netlist):
     """Key of a run: the deck text, the model header and the netlist."""
     return Run("key", Path("."), deck, [], [header, netlist]).key()

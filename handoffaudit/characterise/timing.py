@@ -226,7 +226,7 @@ def signoff_run(corner, work, loads=LOADS):
     header = f".include \"{header_path}\"\n.include \"{netlist_path}\""
     return runner.Run(f"{corner.column}/timing", Path(work) / "timing", deck(corner, header, loads),
                       outputs(loads),
-                      [Path(header_path).read_text(), Path(netlist_path).read_text()],
+                      [Path(header_path).read_text(), runner.included_text(netlist_path)],
                       {".spiceinit": decks.SPICEINIT},
                       {header_path: "HEADER", netlist_path: "NETLIST"})
 
