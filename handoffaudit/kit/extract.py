@@ -216,10 +216,7 @@ def device_nodes(words):
 
 
 def join_pieces(magic_text, ext_text, plain_ports, cell=CELL):
-    """Magic's cell body with its power pieces joined and its dead elements out.
-
-    This is the netlist that LVS judges, before the ESD substitution.
-    """
+    """Magic's cell body with its power pieces joined and its dead elements out."""
     ports = subckt_ports(magic_text, cell)
     edges = edge_ports(ext_text)
     edits = Edits()
