@@ -228,6 +228,8 @@ The ngspice analysis time of each run of B3 is given below, from the ``rusage`` 
      - 67.8
      - 2, 0, 2
 
+The operating point of each typ V-t run of B3 failed dynamic gmin, true gmin and source stepping and was found by ngspice's transient-op fallback, and the first and last points of every typ waveform still lie within 0.22% of the swing of the V-I load lines (section 5). The DC runs and the min and max V-t runs converged without that fallback.
+
 The gmin stepping at every point that design review item R5 reported comes from the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. In run E1 the tt sweep with that setting stepped gmin 41 times in 41 points and took 77 s of analysis, against one start and 4.6 s without it. The currents of the two differed by at most 9.4 uA, which is 0.043% of max(\|I\|, 5 mA). The project's runs leave that setting out.
 
 7. Extracted netlist
@@ -778,7 +780,7 @@ The ``solver`` bench of run S1 plays the extracted reference model's column of e
 
 The behavioural decks use reltol = 1e-5, because at 1e-6 one deck of run B2 ran for 19 minutes without ending. Their T lines had taken abs = 1e6, and in run SG1 the max deck of the 50 ohm line with the extracted model, whose tables end at 340 ns, stalled between 250 and 270 ns and never ended (cut to 250 ns it took 3.6 s). With ngspice's default breakpoint control the same deck took 10 s, and every deck of run S1 ended within 71 s. On a made-up model at typ the solver took 1.44 s of CPU against ngspice's 24.4 s on the same behavioural decks, a ratio of 0.059 (``python3 -m benches.solver --time-ratio typ``, run B2).
 
-The ``timing`` bench holds the playback to the transistor pad. Run T4 gives the errors below on the extracted reference (100 \|IBIS - pad\| / pad), the worst edge per load, beside run T1 on the schematic netlist. The typ column of run T4 is missing: the typ transistor reference ran its first seven edges in about 2 minutes each and then did not end on the falling edge into the 50 ohm line. That edge alone, run again with ngspice's default line breakpoints, with abs = 1e3, with abs = 1e6 and with Gear integration, went past 10 minutes each and was stopped. On the extracted pad the playback misses the 5% bound at min and max, on the 20 to 80% time of the falling edge at every load but the 65 ohm line at max, and on the 50% time into 33 ohm at max. Its rows are therefore not installed in the signoff configuration, and the miss stands in ``signoff/pending`` as ``design:timing_bench``.
+The ``timing`` bench holds the playback to the transistor pad. Run T4 gives the errors below on the extracted reference (100 \|IBIS - pad\| / pad), the worst edge per load, beside run T1 on the schematic netlist. The typ column of run T4 is missing. At typ every operating point of the bench's reference deck failed dynamic gmin, true gmin and source stepping, and ngspice's transient-op fallback then started the transients, while at min and max every operating point converged. The typ reference ran its first seven edges in about 2 minutes each and then did not end on the falling edge into the 50 ohm line. That edge alone, run again with ngspice's default line breakpoints, with abs = 1e3, with abs = 1e6 and with Gear integration, went past 10 minutes each and was stopped, and cut to 5 ns it starts with the pad at 1.43 V and the line's far end at 1.4 mV, which is no DC state of a driven open line. The typ figures of this deck are therefore not used, and the deck's operating point at typ is an open fault of the bench. On the extracted pad the playback misses the 5% bound at min and max, on the 20 to 80% time of the falling edge at every load but the 65 ohm line at max, and on the 50% time into 33 ohm at max. Its rows are therefore not installed in the signoff configuration, and the miss stands in ``signoff/pending`` as ``design:timing_bench``.
 
 .. list-table::
    :header-rows: 1
