@@ -73,6 +73,12 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - S1
      - ``python3 -m benches.solver`` at each corner, by hand in the working tree of run B3, after the behavioural deck's T line returned to ngspice's default breakpoint control
      - the ``solver`` rows on the extracted reference
+   * - CI3
+     - ``.ci/run`` on a clean clone of commit 55b7a8b with an empty HOME, held to cores 0 and 1 by ``taskset``, stopped by hand in its faults stage after 49 minutes
+     - the budget of section 10, before the bench keys were changed
+   * - CI4
+     - ``.ci/run`` on a clean clone of commit 2c74df3 with an empty HOME, held to cores 2 and 3 by ``taskset``, beside run CI3 and other ngspice runs on cores 0, 1 and 4 during its first 12 minutes
+     - the budget of section 10
    * - T4
      - ``python3 -m benches.timing`` at each corner, by hand in the working tree of run B3, with ``SIGNOFF_HEADER`` holding signoff's model header of the corner and ``SIGNOFF_NETLIST`` the committed extracted netlist
      - the timing bench and the switching coefficients of section 11 on the extracted reference
@@ -723,35 +729,43 @@ The study decks of section 8 use the default reltol, and their convergence was c
 10. Budget
 ----------
 
-Run CI1, on a clean clone of the extracted-netlist step held to 2 cores by ``taskset`` while other runs used the machine, took 45.9 minutes of wall time and 68.9 minutes of CPU. Its signoff ``spec`` stage took 423 s and its three planted ``vi`` faults 1519 s, which is the largest stage. That run ended with SIGNOFF FAIL, because the commit named the ``timing`` and ``solver`` benches before their files were committed, so those benches exited at once. Its stages are given below with a projection for the next ones, all on 2 cores.
+Run CI4, ``.ci/run`` on a clean clone of commit 2c74df3 (the extracted reference) with an empty HOME, held to cores 2 and 3 by ``taskset``, ended with SIGNOFF PASS in 49.9 minutes of wall time, against the limit of 60 minutes on 2 cores. Its stages are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 36
+   :widths: 52 16 32
 
    * - Stage
      - Wall (min)
      - Source
-   * - installs, netlists, extraction, characterisation, check
-     - about 13
-     - CI1
-   * - unit tests
-     - about 3
-     - CI1 (1271 tests), about 5 more for the solver, rules and audit tests of the next step (5.2 min for 1649 tests and 18 listed misses on 6 cores in run B2)
-   * - signoff spec
-     - 7.1
-     - CI1, with the vi bench alone running ngspice
-   * - signoff faults (three vi faults)
-     - 25.3
-     - CI1
-   * - solver bench, 3 corners
-     - about 2
-     - projection from 57 s for the max corner alone in a hand run
-   * - timing bench and its two faults, once installed
-     - about 8
-     - projection from 229 to 300 s of one thread per corner, the faults reusing the cached transistor runs
+   * - installs and the pending-list check
+     - 0.2
+     - CI4
+   * - netlists, Magic extraction, LVS, junction area, port order and PAD wiring check
+     - 1.4
+     - CI4, the rest of ``make check`` less the stages below
+   * - ``netcheck`` (six ngspice runs)
+     - 5.8
+     - CI4, 346 s
+   * - characterisation of three corners (nine ngspice runs)
+     - 12.3
+     - CI4, 735 s
+   * - unit tests (2105 passed, 20 listed misses)
+     - 5.7
+     - CI4, 340 s
+   * - signoff ``spec`` (``vi`` and ``solver`` benches)
+     - 8.4
+     - CI4, 501 s
+   * - signoff ``faults`` (three planted ``vi`` faults)
+     - 16.0
+     - CI4, 958 s
+   * - all
+     - 49.9
+     - CI4
 
-The projection of the next step without the timing rows was about 55 minutes. Run CI2, ``.ci/run`` on a clean clone of commit 0d8a444 held to cores 0 and 1, measured it at 46.8 minutes of wall time and 72.6 minutes of CPU, with SIGNOFF PASS. Its make test took 46.7 minutes, of which the signoff ``spec`` stage took 504 s and the three ``vi`` faults 1296 s. With the timing bench and its two faults added, about 8 minutes more, the projection is about 55 minutes, close to the 60-minute limit. Installing the timing rows therefore needs speed work first, and the planted vi faults, which rerun the DC references at three corners each, are the largest stage to cut.
+Two changes of this step bring the faults back within the limit. signoff hands each bench a netlist file that includes the project's netlist by its absolute path, which differs in every copy, so the bench keys of the earlier steps never matched in a fault's copy and every fault reran its references at three corners. The keys now hash the included text. The ``vi`` bench also keeps the current of every pin it has run in a store keyed by header, netlist and pad state, and runs only the pins that a fault's tables add. In CI4 ``pulldown_min_max`` ran no pin, ``pullup_vs_pin`` 67 or 68 of about 211 a corner, and ``pulldown_length`` 41 or 42 a corner. Run CI3, the same on commit 55b7a8b and cores 0 and 1, had neither change. Its make check took 22 minutes, its unit tests 5.2 and its ``spec`` stage 8.6, and its faults ran every pin again, so it was stopped in the faults stage at 49 minutes with the ``pulldown_length`` fault still building. The characterisation now starts its longest runs first, which took that stage from 838 to 735 s.
+
+The projection of the next step adds the gate-node study, which runs by hand and not in CI, and the ``fixture_replay_error_pct`` row with its ``rise_fall_exchanged`` fault, which plays the table model alone and needs no transistor run.
 
 11. Solver and timing bench
 ---------------------------
