@@ -18,8 +18,8 @@ The faults below were found in the plan of handoffaudit before it was built. Eac
    * - R1
      - A doubled pull-down length in the netlist writer moved the model and its reference together, so no row could fail.
      - high
-     - signoff simulates the committed fixture ``tests/fixtures/sky130_fd_io__top_gpiov2.spice``, held equal to the built netlist by ``[[rebuilt]]``.
-     - The ``pulldown_length`` fault (fails ``spec:vi_error_pct``), the ``[[rebuilt]]`` check, and ``tests/test_netlist.py``, which compares the fixture with the kit SPICE device by device.
+     - signoff simulates a committed netlist that the build does not write over, held equal to the built one by ``[[rebuilt]]``: first the schematic fixture ``tests/fixtures/sky130_fd_io__top_gpiov2.spice``, and since the move to the extracted pad ``tests/cases/sky130_fd_io__top_gpiov2_extracted.spice``, with the fault in the extraction's post-processing step.
+     - The ``pulldown_length`` fault (fails ``spec:vi_error_pct``, run CI4), the two ``[[rebuilt]]`` checks, and ``tests/test_netlist.py``, which compares the schematic fixture with the kit SPICE device by device.
    * - R2
      - A 50 mV sweep step put the interpolated clamp current 9.2% (ss) and 19.3% (ff) off at the knee.
      - high

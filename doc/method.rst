@@ -96,7 +96,7 @@ Table time 0 is the 50% point of the OUT edge, 5 ps after the edge starts. A wav
 6. Checks
 ---------
 
-``python -m handoffaudit check`` holds the first and last point of every waveform column to the DC intersection of the V-I tables with the fixture's load line, within 2% of that swing. signoff's ``vi`` bench holds every V-I table, at the midpoint of every interval, to a fresh DC run of the committed fixture netlist at each corner, within 100 \|dI\| / max(\|I\|, 5 mA) of 2.
+``python -m handoffaudit check`` holds the first and last point of every waveform column to the DC intersection of the V-I tables with the fixture's load line, within 2% of that swing. signoff's ``vi`` bench holds every V-I table, at the midpoint of every interval, to a fresh DC run of the committed extracted netlist (``tests/cases/sky130_fd_io__top_gpiov2_extracted.spice``) at each corner, within 100 \|dI\| / max(\|I\|, 5 mA) of 2.
 
 7. Extracted netlist
 --------------------
