@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from handoffaudit.kit import extract
+from handoffaudit.kit import extract, junction
 from handoffaudit.kit.extract import ExtractionError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,21 +54,10 @@ def test_junction_area_matches_the_lef():
     assert area == pytest.approx(reference, rel=0.01)
 
 
-def scale_pad_junctions(text, factor):
-    out = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith("X") and "fet" in line and "PAD" in words[1:4:2]:
-            line = re.sub(r"\b(ad|as)=([0-9.eE+-]+)",
-                          lambda match: f"{match.group(1)}={float(match.group(2)) * factor:g}", line)
-        out.append(line)
-    return "\n".join(out)
-
-
 def test_junctions_scaled_by_two_fail():
     lef = extract.kit_file(extract.KIT_LEF).read_text()
     with pytest.raises(ExtractionError, match="junction area"):
-        extract.check_junction_area(scale_pad_junctions(extracted_text(), 2.0), lef)
+        extract.check_junction_area(junction.scale_junctions(extracted_text(), 2.0), lef)
 
 
 SMALL = """\
