@@ -218,3 +218,18 @@ The faults below were raised against the plan once the solver, the extraction an
      - medium
      - The study sizes the grid and the sharing of processes before the model is built at three corners.
      - Not built yet (``design:gate_node_model``). The 2-core CI figure of this step is in ``doc/results.rst`` section 10.
+   * - R22
+     - A tie rule as broad as a net with only MOS channels for DC paths would pull the nodes that gshunt moved, a thousand times harder.
+     - high
+     - A tie is kept only if, at three corners and in every pad state, no node other than a tied net moves by more than 1 mV against the untied operating point solved by Sparse 1.3. No tie rule passed, so the typ transient decks use Sparse 1.3 and the netlist carries no tie.
+     - Run P1 of ``doc/results.rst`` section 6 (a broad rule moved a node by 273 mV at tt, and the narrowest rule moved one by 2.1 mV at tt with a 1e9 ohm tie and by 5.3 mV at ff with 1e10 ohm). ``tests/test_convergence.py`` holds the solver of each column's transient decks, and ``tests/test_runner.py`` refuses a run whose log shows the transient-op fallback or a failed source stepping.
+   * - R23
+     - The budget row for the convergence fix fitted neither remedy.
+     - medium
+     - The budget carries the measured cost of each, and Sparse 1.3 is confined to the typ transient decks.
+     - Run B4 of ``doc/results.rst`` section 6 (analysis time of the typ V-t runs under Sparse against the fallback of run B3R) and the 2-core CI figure of section 10.
+   * - R24
+     - An older paragraph of the plan allowed a shunt on every node below 1 nA at 11 V.
+     - medium
+     - No deck uses a shunt option, and any other convergence aid is held to the operating-point comparison of R22.
+     - ``tests/test_convergence.py`` (no ``gshunt`` or ``rshunt`` option in any deck that the project renders) and run P1.

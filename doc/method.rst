@@ -70,14 +70,18 @@ Every corner is characterised by three ngspice runs, each in its own folder unde
      - Analyses
      - Gives
    * - dc
-     - DC sweeps of the pin from 0 V down to -8 V and up to 11 V in 50 mV steps, and from 0 to -1.2 V and from Vcc to Vcc + 1.2 V in 5 mV steps, with the driver low, high and off. AC at 1 MHz at 11 bias points from 0 V to Vcc, driver off.
-     - the four V-I tables and C_comp
+     - DC sweeps of the pin from 0 V down to -8 V and up to 11 V in 50 mV steps, and from 0 to -1.2 V and from Vcc to Vcc + 1.2 V in 5 mV steps, with the driver low, high and off. AC at 1 MHz at 11 bias points from 0 V to Vcc, driver off. A pin ramp from 0 V to Vcc in 20 ns, driver off. OUT and then OE_N ramped to VCCD with PAD open.
+     - the four V-I tables and C_comp, and the full netlist's figures of the junction and pin checks of section 7.2
    * - vt_rising
      - OUT rises in 10 ps at t = 0, the pin drives 50 ohm to 0 V and then 50 ohm to Vcc, 600 ns each
      - both ``[Rising Waveform]`` tables and the rising ``[Ramp]``
    * - vt_falling
      - the same with OUT falling
      - both ``[Falling Waveform]`` tables and the falling ``[Ramp]``
+
+The pin source sits behind a 100 uohm resistor in the dc run, which is opened to 1e12 ohm for the OUT and OE_N ramps. ``netcheck`` builds the same dc run as the reference build, so whichever of the two runs first leaves it in the cache for the other, and the full netlist is simulated once per corner.
+
+Every run must start from an operating point that the DC analysis found. A log that shows ngspice's transient-op fallback, or a source stepping that failed with no later success, fails the run with its folder named, as an error line in the log does, and a cached log is judged again. The V-t and timing decks run at reltol = 1e-4, where the typ operating point of the extracted pad fails under KLU, so these decks use Sparse 1.3 at typ and KLU at the other corners. Every other deck uses KLU. No deck uses a shunt option.
 
 4. V-I tables
 -------------

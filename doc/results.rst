@@ -82,6 +82,24 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - T4
      - ``python3 -m benches.timing`` at each corner, by hand in the working tree of run B3, with ``SIGNOFF_HEADER`` holding signoff's model header of the corner and ``SIGNOFF_NETLIST`` the committed extracted netlist
      - the timing bench and the switching coefficients of section 11 on the extracted reference
+   * - B3R
+     - ``make check JOBS=6`` in the working tree of commit 5ec3897, whose build step stopped on the typ V-t runs because the fallback check of run B4 had entered the tree while it ran. Its typ V-t outputs were read from their run folders.
+     - the decks of run B3 again, for the comparison of section 6.1
+   * - P1
+     - operating points of the pad at reltol = 1e-4 in its three states at three corners, untied under Sparse 1.3 and KLU and with each tie of section 6.1 under KLU, from a deck written for the purpose and not kept in the repository
+     - the tie trial of section 6.1
+   * - B4
+     - ``make check JOBS=4`` in a copy of the working tree with Sparse 1.3 in the typ transient decks, whose other runs came from ``build/cache`` of run B3R
+     - the typ V-t runs of section 6.1 and the reference of runs C2 and T5
+   * - B5
+     - ``make check JOBS=5`` in the working tree with the dc run that holds netcheck's full-netlist analyses, whose V-t runs came from ``build/cache`` of run B4
+     - C_comp of section 4, ``[Ramp]`` of section 5, the junction and pin checks of section 7
+   * - C2
+     - ``python3 -m handoffaudit.characterise.convergence --columns typ`` on the committed extracted netlist in the tree of run B4
+     - the convergence rule of section 9 on the typ V-t runs under Sparse 1.3
+   * - T5
+     - ``python3 -m benches.timing`` at each corner in the tree of run B4, with ``SIGNOFF_HEADER`` holding the kit's ``.lib`` line of the corner and ``SIGNOFF_NETLIST`` the committed extracted netlist
+     - the timing bench and the switching coefficients of section 11 with the typ column
 
 2. V-I tables
 -------------
@@ -133,7 +151,7 @@ The off-state current at a pin voltage of -0.8 V (run K1) is -110.7 mA at tt, -9
 4. C_comp
 ---------
 
-C_comp is the charge over swing from 0 V to Vcc with the driver off and the input buffer disabled (INP_DIS high), from the AC run at 1 MHz at 11 bias points (run B3). The typ column holds the tt corner's own value, the min column the least and the max column the greatest of the three corners. The kit Liberty gives the PAD pin 1.117 pF (tt), 1.163 pF (ss) and 1.048 pF (ff), and section 7 compares it with the extracted netlist's figure.
+C_comp is the charge over swing from 0 V to Vcc with the driver off and the input buffer disabled (INP_DIS high), from the AC run at 1 MHz at 11 bias points (run B5). Run B3 gave 1.9465, 1.9922 and 1.8764 pF before the pin source of the dc run moved behind 100 uohm (method section 3), which moved the AC point at 0 V by 0.5% at tt. The typ column holds the tt corner's own value, the min column the least and the max column the greatest of the three corners. The kit Liberty gives the PAD pin 1.117 pF (tt), 1.163 pF (ss) and 1.048 pF (ff), and section 7 compares it with the extracted netlist's figure.
 
 .. list-table::
    :header-rows: 1
@@ -143,16 +161,16 @@ C_comp is the charge over swing from 0 V to Vcc with the driver off and the inpu
      - tt corner
      - ss corner
      - ff corner
-   * - C_comp (pF, B3)
-     - 1.9465
-     - 1.9922
-     - 1.8764
+   * - C_comp (pF, B5)
+     - 1.9471
+     - 1.9948
+     - 1.8765
    * - IBIS column
      - Typ
      - Max
      - Min
 
-As a second simulation, the driver-off ramp of the pin from 0 V to Vcc of run N1 gives 1.9624, 1.9881 and 1.8975 pF as charge over swing, within 1.2% of the AC figures, and the unit test holds the two within 5% at tt. Run B2 on the schematic netlist gave 0.5726, 0.5690 and 0.5754 pF. With the input buffer enabled, one AC bias point at 1.32 V gave 0.911 and 0.562 pF in two otherwise equal runs of the study deck on the schematic netlist while run K1 was prepared, because the Schmitt trigger draws a charge spike near its trip point, which is why the buffer is disabled.
+As a second simulation, the driver-off ramp of the pin from 0 V to Vcc of runs N1 and B5 gives 1.9624, 1.9881 and 1.8975 pF as charge over swing, within 1.2% of the AC figures, and the unit test holds the two within 5% at tt. Run B2 on the schematic netlist gave 0.5726, 0.5690 and 0.5754 pF. With the input buffer enabled, one AC bias point at 1.32 V gave 0.911 and 0.562 pF in two otherwise equal runs of the study deck on the schematic netlist while run K1 was prepared, because the Schmitt trigger draws a charge spike near its trip point, which is why the buffer is disabled.
 
 5. Waveforms and [Ramp]
 -----------------------
@@ -179,7 +197,7 @@ Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground o
      - 26
      - 268.3
 
-The ``[Ramp]`` entries of run B3 are given below as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
+The ``[Ramp]`` entries of run B5 are given below (B3 gave 8.104 ns for the typ falling time, before the typ V-t runs moved to Sparse 1.3) as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
 
 .. list-table::
    :header-rows: 1
@@ -194,11 +212,11 @@ The ``[Ramp]`` entries of run B3 are given below as the 20 to 80% swing over its
      - 0.626/3.026
      - 2.133/13.169
    * - dV/dt_f (V/ns)
-     - 1.552/8.104
+     - 1.552/8.102
      - 1.243/13.288
      - 2.868/4.397
 
-The rising edge at the ff corner into 50 ohm to ground reaches half of its swing 3.1 ns after the OUT edge and then rises slowly, to 80% at 15.5 ns and 95% at 33.5 ns (run B3). Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every ``[Ramp]`` lies within 1.75% of the 20 to 80% time of its waveform, and every waveform's first and last points lie within 0.30% of the swing of the DC load-line intersection of the V-I tables and the fixture (run B3, ``python -m handoffaudit check``), against limits of 5% and 2%.
+The rising edge at the ff corner into 50 ohm to ground reaches half of its swing 3.1 ns after the OUT edge and then rises slowly, to 80% at 15.5 ns and 95% at 33.5 ns (run B3). Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every ``[Ramp]`` lies within 2.7% of the 20 to 80% time of its waveform table, and every waveform's first and last points lie within 0.30% of the swing of the DC load-line intersection of the V-I tables and the fixture (runs B3 and B5, ``python -m handoffaudit check``), against limits of 5% and 2%. The ``[Ramp]`` times are taken from the raw runs and are shorter than the tables' own 20 to 80% times, by up to 2.7% on the typ rising edge into 50 ohm to ground (B5), because the thinned tables keep few points between their 20% and 80% levels.
 
 6. Run time
 -----------
@@ -234,7 +252,81 @@ The ngspice analysis time of each run of B3 is given below, from the ``rusage`` 
      - 67.8
      - 2, 0, 2
 
-The operating point of each typ V-t run of B3 failed dynamic gmin, true gmin and source stepping and was found by ngspice's transient-op fallback, and the first and last points of every typ waveform still lie within 0.22% of the swing of the V-I load lines (section 5). The DC runs and the min and max V-t runs converged without that fallback.
+The operating point of each typ V-t run of B3 failed dynamic gmin, true gmin and source stepping and was found by ngspice's transient-op fallback. Since run B4 a run whose log shows that fallback, or a source stepping that failed with no later success, is a failed run, and the typ transient decks use Sparse 1.3 (section 6.1). The DC runs and the min and max V-t runs converged without the fallback in every run of this page.
+
+6.1 Operating point of the typ transient decks
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The V-t and timing decks run at reltol = 1e-4 (section 9). At that tolerance the typ operating point of the extracted pad fails under KLU. One net (``a_3837_6404#``, ``a_5128_6454#`` and two metal 1 pieces, joined by metal resistors) touches only three PMOS that are off with about 0 V across them, one of them diode-connected to VDDIO, and sits about 13 mV below VDDIO. Run P1 solved the operating point of the pad in its three states (low, high and off, PAD held at 0 V) at reltol = 1e-4 and abstol = 100 pA. The untied netlist under KLU needed the transient-op fallback at typ, and under Sparse 1.3 it converged at every corner. Each tie below was then solved under KLU and compared with the untied Sparse solution, node by node, leaving out the tied nets themselves. A tie is kept only if no other node moves by more than 1 mV at any corner and state, as architecture section 4 requires.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 12 38
+
+   * - Tie rule (run P1)
+     - Nets tied
+     - Largest other move
+     - Where
+   * - every net whose DC paths are PMOS channels with VDDIO as bulk, touching no gate except a diode connection on the net, 1e9 ohm to VDDIO
+     - 29
+     - 273 mV
+     - ``a_2917_6378#`` at tt in every state
+   * - the same, and one PMOS on the net is diode-connected to its own bulk rail, 1e9 ohm
+     - 1
+     - 2.13 mV
+     - ``a_8224_5678#`` at tt, driver low
+   * - the same net, 1e10 ohm
+     - 1
+     - 5.34 mV
+     - ``a_8224_5678#`` at ff, driver low (tt 0.76 mV, ss 0.58 mV)
+
+No tie passed, so the netlist carries none, and the typ V-t and timing decks use Sparse 1.3 while every other deck keeps KLU. The node ``a_8224_5678#`` is itself weakly held. Under the 1e9 ohm tie it lay 1.35 mV apart between KLU and Sparse, so part of each move above is the solvers' own difference on that node. The table below gives the typ V-t runs of run B3R, which used the decks of run B3 with the fallback, against those of run B4 under Sparse 1.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - B3R (KLU, fallback)
+     - B4 (Sparse 1.3)
+   * - vt_rising analysis time, of it transient (s)
+     - 149.5, 34.9
+     - 102.1, 80.5
+   * - vt_falling analysis time, of it transient (s)
+     - 278.4, 41.1
+     - 113.5, 103.7
+   * - operating points found by the DC analysis
+     - none of 4
+     - 4 of 4
+
+Sparse 1.3 took 2.3 and 2.5 times KLU's transient time, and with the fallback gone each typ V-t run took less time in all, 212 s less for the two together. The largest change of a typ waveform between the two runs, in % of its swing, and of its 20 to 80% time is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Waveform (typ)
+     - Largest change (% of swing)
+     - 20 to 80% time, B3R and B4 (ns)
+     - Change of the 20 to 80% time
+   * - rising, 50 ohm to 0 V
+     - 0.61 (4.06 ns)
+     - 2.2007, 2.2006
+     - -0.003%
+   * - falling, 50 ohm to 0 V
+     - 0.64 (1.85 ns)
+     - 0.2793, 0.2806
+     - +0.47%
+   * - rising, 50 ohm to Vcc
+     - 0.05 (1.38 ns)
+     - 0.3004, 0.3004
+     - -0.002%
+   * - falling, 50 ohm to Vcc
+     - 0.09 (3.96 ns)
+     - 8.1045, 8.1019
+     - -0.03%
+
+Every change is within the convergence rule of section 9 (0.5% of the swing and 1% of the 20 to 80% time) except the two largest waveform changes of 0.61 and 0.64%, which lie on the fast part of the edges into the ground fixture. The rising edge into 50 ohm to ground reaches 50% at 4.345 ns in B4 against 4.331 ns in B3R, so the fallback's start moved that edge by 14 ps.
 
 The gmin stepping at every point that design review item R5 reported comes from the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. In run E1 the tt sweep with that setting stepped gmin 41 times in 41 points and took 77 s of analysis, against one start and 4.6 s without it. The currents of the two differed by at most 9.4 uA, which is 0.043% of max(\|I\|, 5 mA). The project's runs leave that setting out.
 
@@ -794,7 +886,7 @@ The ``solver`` bench of run S1 plays the extracted reference model's column of e
 
 The behavioural decks use reltol = 1e-5, because at 1e-6 one deck of run B2 ran for 19 minutes without ending. Their T lines had taken abs = 1e6, and in run SG1 the max deck of the 50 ohm line with the extracted model, whose tables end at 340 ns, stalled between 250 and 270 ns and never ended (cut to 250 ns it took 3.6 s). With ngspice's default breakpoint control the same deck took 10 s, and every deck of run S1 ended within 71 s. On a made-up model at typ the solver took 1.44 s of CPU against ngspice's 24.4 s on the same behavioural decks, a ratio of 0.059 (``python3 -m benches.solver --time-ratio typ``, run B2).
 
-The ``timing`` bench holds the playback to the transistor pad. Run T4 gives the errors below on the extracted reference (100 \|IBIS - pad\| / pad), the worst edge per load, beside run T1 on the schematic netlist. The typ column of run T4 is missing. At typ every operating point of the bench's reference deck failed dynamic gmin, true gmin and source stepping, and ngspice's transient-op fallback then started the transients, while at min and max every operating point converged. The typ reference ran its first seven edges in about 2 minutes each and then did not end on the falling edge into the 50 ohm line. That edge alone, run again with ngspice's default line breakpoints, with abs = 1e3, with abs = 1e6 and with Gear integration, went past 10 minutes each and was stopped, and cut to 5 ns it starts with the pad at 1.43 V and the line's far end at 1.4 mV, which is no DC state of a driven open line. The typ figures of this deck are therefore not used, and the deck's operating point at typ is an open fault of the bench. On the extracted pad the playback misses the 5% bound at min and max, on the 20 to 80% time of the falling edge at every load but the 65 ohm line at max, and on the 50% time into 33 ohm at max. Its rows are therefore not installed in the signoff configuration, and the miss stands in ``signoff/pending`` as ``design:timing_bench``.
+The ``timing`` bench holds the playback to the transistor pad. Run T5 gives the errors below on the extracted reference (100 \|IBIS - pad\| / pad), the worst edge per load, beside run T1 on the schematic netlist. Run T4 had no typ column, because at typ every operating point of the bench's reference deck came from ngspice's transient-op fallback and its falling edge into the 50 ohm line, which then started from no DC state (pad at 1.43 V, the line's far end at 1.4 mV), ran past 10 minutes under four sets of line and integration options. Since run B4 the typ deck uses Sparse 1.3 (section 6.1), and in run T5 every operating point of the typ deck was found by the DC analysis, and its eight edges ended in 711 s. Run T4 gave the min and max figures within 0.4 points of run T5's, with signoff's own model header in place of the kit's ``.lib`` line. On the extracted pad the playback misses the 5% bound at every corner, on the 20 to 80% time of the falling edge at every load but the 65 ohm line at max, and on the 50% time into 33 ohm at max. Its rows are therefore not installed in the signoff configuration, and the miss stands in ``signoff/pending`` as ``design:timing_bench``.
 
 .. list-table::
    :header-rows: 1
@@ -804,39 +896,39 @@ The ``timing`` bench holds the playback to the transistor pad. Run T4 gives the 
      - T1 typ t50, t2080
      - T1 min t50, t2080
      - T1 max t50, t2080
-     - T4 typ
-     - T4 min t50, t2080
-     - T4 max t50, t2080
+     - T5 typ t50, t2080
+     - T5 min t50, t2080
+     - T5 max t50, t2080
    * - 33 ohm to VDDIO / 2
      - 3.9, 6.9
      - 3.4, 7.5
      - 9.3, 9.2
-     - not run
-     - 3.7, 8.0
-     - 9.3, 9.6
+     - 3.9, 8.1
+     - 3.6, 8.0
+     - 9.2, 9.6
    * - 10 pF
      - 0.6, 9.5
      - 1.0, 9.6
      - 0.2, 7.9
-     - not run
-     - 1.3, 8.6
-     - 0.5, 9.4
+     - 0.7, 8.0
+     - 1.3, 8.7
+     - 0.6, 9.0
    * - 50 ohm line, Td 0.4 ns, 2 pF
      - 0.7, 7.4
      - 0.6, 7.3
      - 0.8, 14.1
-     - not run
+     - 1.2, 10.3
      - 1.3, 9.5
-     - 0.8, 6.2
+     - 0.7, 6.0
    * - 65 ohm line, Td 1 ns, 10 pF
      - 1.5, 5.3
      - 1.9, 10.0
      - 0.7, 5.3
-     - not run
-     - 1.2, 12.2
-     - 0.6, 3.4
+     - 0.3, 9.1
+     - 1.1, 12.2
+     - 0.6, 3.1
 
-The cause was measured in runs T1 and T4. At a load placed at the pin, the pad's own switching coefficient follows from the pin current less C_comp, the clamps and the other driver, divided by the driver's V-I table (Kd for a falling edge, Ku for a rising one). The bench prints its ratio to the coefficient that the two 50 ohm fixtures give, from the later of the 20% time and the time that coefficient reaches 0.05 up to the 80% time. The least and greatest ratios are given below, from run T1 on the schematic netlist and run T4 on the extracted one.
+The cause was measured in runs T1, T4 and T5. At a load placed at the pin, the pad's own switching coefficient follows from the pin current less C_comp, the clamps and the other driver, divided by the driver's V-I table (Kd for a falling edge, Ku for a rising one). The bench prints its ratio to the coefficient that the two 50 ohm fixtures give, from the later of the 20% time and the time that coefficient reaches 0.05 up to the 80% time. The least and greatest ratios are given below, from run T1 on the schematic netlist and run T5 on the extracted one. Run T4 gave the min and max ratios within 0.04 of run T5's.
 
 .. list-table::
    :header-rows: 1
@@ -846,39 +938,39 @@ The cause was measured in runs T1 and T4. At a load placed at the pin, the pad's
      - T1 typ
      - T1 min
      - T1 max
-     - T4 typ
-     - T4 min
-     - T4 max
+     - T5 typ
+     - T5 min
+     - T5 max
    * - 33 ohm, rising
      - 0.632 to 1.119
      - 0.673 to 1.116
      - 0.591 to 1.304
-     - not run
-     - 0.671 to 1.173
-     - 0.542 to 1.307
+     - 0.619 to 1.065
+     - 0.675 to 1.210
+     - 0.542 to 1.265
    * - 33 ohm, falling
      - 0.561 to 1.099
      - 0.628 to 1.088
      - 0.569 to 1.085
-     - not run
-     - 0.659 to 1.092
+     - 0.615 to 1.102
+     - 0.663 to 1.092
      - 0.570 to 1.089
    * - 10 pF, rising
      - 0.960 to 1.009
      - 0.955 to 0.977
      - 0.891 to 1.042
-     - not run
-     - 0.920 to 0.965
-     - 0.908 to 1.007
+     - 0.948 to 0.980
+     - 0.921 to 0.966
+     - 0.909 to 1.010
    * - 10 pF, falling
      - 0.743 to 0.999
      - 0.779 to 0.983
      - 0.754 to 1.012
-     - not run
-     - 0.818 to 0.983
-     - 0.752 to 1.010
+     - 0.810 to 1.001
+     - 0.820 to 0.986
+     - 0.751 to 1.019
 
-A model of the form K(t) I(V) would give a ratio of 1 throughout. The extracted pad shows the same departure as the schematic one. Into 10 pF the falling pad holds its pull-down at about 0.75 to 0.82 of the fixtures' coefficient while the pin swings fastest, so the playback discharges the load too fast. This fits the gate overlap of the output devices holding back their gate drive while the pin moves (architecture section 6), although the gate voltage itself was not probed. Into 33 ohm the ratio runs from about 0.55 to 0.67 early in the edge to 1.1 to 1.3 on the slow tail, where the partly driven device carries more current at the load's pin voltage than the fixtures' voltages imply. Two fixed fixtures cannot follow either effect.
+A model of the form K(t) I(V) would give a ratio of 1 throughout. The extracted pad shows the same departure as the schematic one. Into 10 pF the falling pad holds its pull-down at about 0.75 to 0.82 (run T5) of the fixtures' coefficient while the pin swings fastest, so the playback discharges the load too fast. This fits the gate overlap of the output devices holding back their gate drive while the pin moves (architecture section 6), although the gate voltage itself was not probed. Into 33 ohm the ratio runs from about 0.54 to 0.68 early in the edge to 1.07 to 1.27 on the slow tail (run T5), where the partly driven device carries more current at the load's pin voltage than the fixtures' voltages imply. Two fixed fixtures cannot follow either effect.
 
 The capacitive fixture, the first remedy of architecture section 6, was tried in run T2 on the schematic netlist. The solver takes C_fixture into the K solve since this step (``tests/test_solver_model.py``). With both waveforms of each edge taken into 50 ohm with a fixture capacitor, the worst 20 to 80% error got no better at any corner, as listed below.
 

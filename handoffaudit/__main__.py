@@ -43,11 +43,14 @@ def command_netlist(arguments):
 
 
 def command_build(arguments):
-    from handoffaudit.characterise import build
+    from handoffaudit.characterise import build, runner
     from handoffaudit.ibis import writer
     columns = column_list(arguments.columns)
     if columns:
-        build.characterise(columns, netlist=Path(arguments.netlist), jobs=arguments.jobs)
+        try:
+            build.characterise(columns, netlist=Path(arguments.netlist), jobs=arguments.jobs)
+        except runner.RunError as error:
+            raise SystemExit(f"build: {error}")
     package = build.load_package(arguments.package) if arguments.package else None
     ibis = build.assemble(package=package)
     build.IBIS_PATH.parent.mkdir(parents=True, exist_ok=True)

@@ -3,13 +3,14 @@
 # =============================================================================
 
 import os
+import re
 import sys
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from handoffaudit.characterise import convergence, decks
+from handoffaudit.characterise import convergence, decks, timing
 from handoffaudit.characterise.convergence import Comparison, ConvergenceError
 
 STOP = 100e-9
@@ -344,8 +345,8 @@ def test_tight_deck_settings():
         tight = decks.vt_deck(CORNER, edge_name, "* header", tight=True)
         assert production.count(f"tran {decks.VT_STEP:g} {decks.VT_STOP:g} 0 {limit:g}\n") == 2
         assert tight.count(f"tran {decks.VT_STEP:g} {decks.VT_STOP:g} 0 {tight_limit:g}\n") == 2
-        assert f".options {decks.vt_options()}\n" in production
-        assert f".options {decks.vt_options(tight=True)}\n" in tight
+        assert f".options {decks.vt_options(CORNER)}\n" in production
+        assert f".options {decks.vt_options(CORNER, tight=True)}\n" in tight
         assert f" trtol={trtol:g} " in production
         assert " trtol=1 " in tight
         # nothing else differs
@@ -356,3 +357,66 @@ def test_tight_deck_settings():
 def test_deck_has_no_unfilled_field():
     for tight in (False, True):
         assert "${" not in decks.vt_deck(CORNER, "rising", "* header", tight=tight)
+
+
+@pytest.mark.parametrize("column, solver", [("typ", "sparse"), ("min", "klu"), ("max", "klu"),
+                                            (None, "klu")])
+def test_transient_solver_by_column(column, solver):
+    corner = SimpleNamespace(**{**vars(CORNER), "column": column})
+    for edge_name in convergence.EDGE_NAMES:
+        for tight in (False, True):
+            deck = decks.vt_deck(corner, edge_name, "* header", tight=tight)
+            options = [line for line in deck.splitlines() if line.startswith(".options")]
+            assert options == [f".options {solver} trtol=1 reltol=0.0001 abstol=1e-10"]
+    timing_deck = timing.deck(corner, "* header")
+    assert f"\n.options {solver} trtol=1 " in timing_deck
+    assert ("sparse" in timing_deck) == (solver == "sparse")
+
+
+# -----------------------------------------------------------------------------
+# No shunt option
+# -----------------------------------------------------------------------------
+
+SHUNT = re.compile(r"\b[gcr]shunt\b", re.IGNORECASE)
+OPTION_WORDS = (".options", ".option", ".opt", "option", "options", "set")
+
+
+def option_lines(text):
+    return [line for line in text.splitlines()
+            if line.split() and line.split()[0].lower() in OPTION_WORDS]
+
+
+def rendered_decks(corner):
+    from benches import vi as vi_bench
+    from handoffaudit.characterise import netcheck, study
+    from handoffaudit.kit import liberty
+    header = "* header"
+    yield "spiceinit", decks.SPICEINIT
+    yield "dc", decks.dc_deck(corner, header)
+    yield "ccomp_ramp", decks.ccomp_ramp_deck(corner, header, 0.0, corner.vcc)
+    for edge_name in convergence.EDGE_NAMES:
+        yield f"vt {edge_name}", decks.vt_deck(corner, edge_name, header)
+        yield f"vt {edge_name} tight", decks.vt_deck(corner, edge_name, header, tight=True)
+    yield "timing", timing.deck(corner, header)
+    yield "netcheck", netcheck.deck(corner, header)
+    yield "study", study.deck(corner, liberty.read(corner.column), header)
+    yield "vi points", vi_bench.point_deck(corner, header, {"low": [(0.0, 1.0, 0.5)]})
+
+
+@pytest.mark.parametrize("column", ["typ", "min", "max"])
+def test_no_deck_uses_a_shunt_option(column):
+    from handoffaudit.kit import corners as kit_corners
+    corner = kit_corners.load(column)
+    names = []
+    for name, text in rendered_decks(corner):
+        names.append(name)
+        assert option_lines(text), name
+        assert not [line for line in option_lines(text) if SHUNT.search(line)], name
+    assert len(names) == 11
+
+
+def test_shunt_option_is_seen():
+    planted = decks.vt_deck(CORNER, convergence.EDGE_NAMES[0], "* header").replace(
+        ".options sparse", ".options sparse gshunt=1e-12")
+    assert [line for line in option_lines(planted) if SHUNT.search(line)]
+    assert not [line for line in option_lines("RSHUNT_T50 t50_in 0 1e12") if SHUNT.search(line)]

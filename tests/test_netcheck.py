@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from handoffaudit.characterise import decks, netcheck, runner
+from handoffaudit.characterise import build, decks, netcheck, runner, study
 from handoffaudit.characterise.netcheck import NetcheckError
 from handoffaudit.kit import corners, extract, junction, liberty
 from handoffaudit.kit.liberty import LibertyError
@@ -97,18 +97,44 @@ def test_pin_garbled_inputs_fail(measured, kit):
 
 def test_deck(typ):
     text = netcheck.deck(typ, '.include "pad.spice"')
-    assert text.startswith("* netcheck: driver-off C_comp, OUT and OE_N at typ\n")
+    assert text.startswith("* netcheck: driver-off C_comp at typ\n")
     assert "VOE_N    oe_n     oe_step  0\nEOE_N    oe_step  0        unit 0 0\n" in text
     assert "VOE_N    oe_n     0" not in text
-    assert text.count("\ntran ") == 3
+    assert text.count("\ntran ") == 1
     assert text.count("\nac lin 1 1e+06 1e+06\n") == decks.CCOMP_POINTS
     assert "alter EPAD gain = 3.3\n" in text
-    assert "alter EOUT gain = 1.8\n" in text and "alter EOE_N gain = 1.8\n" in text
-    assert "let charge = integ(-i(VOUT_LEVEL))" in text
-    assert "let charge = integ(-i(VOE_N))" in text
-    zeroed = netcheck.deck(typ, '.include "pad.spice"', pins=False)
-    assert zeroed.count("\ntran ") == 1 and "out_ramp" not in zeroed
-    assert netcheck.outputs(pins=False) == ["ccomp_ramp.txt", "ccomp_ac.txt", "run.log"]
+    assert "out_ramp" not in text and "alter EOUT" not in text
+    assert netcheck.outputs() == ["ccomp_ramp.txt", "ccomp_ac.txt", "run.log"]
+
+
+def test_zeroed_deck_ramp_is_the_dc_run_ramp(typ):
+    # the junction figure is the difference of the two ramps, so both runs
+    # must take the same ramp
+    ramp = "\n".join(decks.ccomp_ramp_lines(typ)) + "\n"
+    assert ramp in netcheck.deck(typ, "* header")
+    assert ramp in decks.dc_deck(typ, "* header")
+    assert netcheck.state(typ) == decks.ramp_state(typ)
+
+
+def test_full_run_is_the_build_dc_run(typ, tmp_path):
+    # equal keys from other names, folders and netlist paths
+    copy = tmp_path / "copy" / COMMITTED.name
+    copy.parent.mkdir()
+    copy.write_text(committed())
+    full = netcheck.full_run("typ/full", typ, copy, tmp_path / "netcheck" / "typ" / "full")
+    dc = build.column_runs(typ, COMMITTED, tmp_path / "build")[0]
+    assert dc.name == "typ/dc" and full.name == "typ/full"
+    assert full.key() == dc.key()
+    assert full.deck != dc.deck and full.outputs == dc.outputs
+    for name in ("ccomp_ramp.txt", "ccomp.txt", "out_ramp.txt", "oe_n_ramp.txt"):
+        assert name in full.outputs
+
+
+def test_full_run_of_another_netlist_has_another_key(typ, tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(committed() + "* nokit\n")
+    assert netcheck.full_run("typ/full", typ, other, tmp_path).key() != \
+        build.column_runs(typ, COMMITTED, tmp_path)[0].key()
 
 
 def test_state_without_the_oe_n_source_fails(typ, monkeypatch):
@@ -119,7 +145,9 @@ def test_state_without_the_oe_n_source_fails(typ, monkeypatch):
 
 def test_missing_netlist_fails(typ, tmp_path):
     with pytest.raises(NetcheckError, match="netlist not found"):
-        netcheck.check_run("typ/full", typ, tmp_path / "nokit.spice", tmp_path)
+        netcheck.check_run("typ/zeroed", typ, tmp_path / "nokit.spice", tmp_path)
+    with pytest.raises(NetcheckError, match="netlist not found"):
+        netcheck.full_run("typ/full", typ, tmp_path / "nokit.spice", tmp_path)
 
 
 # -----------------------------------------------------------------------------
@@ -143,12 +171,13 @@ def write_ac(path, vcc, capacitance):
 
 
 def outputs(folder, corner, full, zeroed, out=40e-15, oe_n=26e-15):
+    """Outputs of the DC run (full) and of the zeroed run."""
     folder.mkdir(parents=True, exist_ok=True)
     paths = {"full": {}, "zeroed": {}}
-    for label, value in (("full", full), ("zeroed", zeroed)):
+    for label, value, ac in (("full", full, "ccomp.txt"), ("zeroed", zeroed, "ccomp_ac.txt")):
         paths[label]["ccomp_ramp.txt"] = write_ramp(folder / f"{label}_ramp.txt",
                                                     corner.vcc, value)
-        paths[label]["ccomp_ac.txt"] = write_ac(folder / f"{label}_ac.txt", corner.vcc, value)
+        paths[label][ac] = write_ac(folder / f"{label}_ac.txt", corner.vcc, value)
     paths["full"]["out_ramp.txt"] = write_ramp(folder / "out.txt", corner.vccd, out)
     paths["full"]["oe_n_ramp.txt"] = write_ramp(folder / "oe_n.txt", corner.vccd, oe_n)
     return paths
@@ -207,6 +236,67 @@ def test_missing_pin_output_cannot_run(typ, tmp_path):
     result = netcheck.evaluate(typ, paths["full"], paths["zeroed"], Hand(0.25e-12), KIT_PINS)
     assert result.rows[-1]["item"] == "OE_N pin" and result.rows[-1]["result"] == "cannot run"
     assert "missing output file" in result.failures[0]
+
+
+@pytest.mark.parametrize("name, item", [("ccomp_ramp.txt", "C_comp"),
+                                        ("out_ramp.txt", "OUT pin")])
+@pytest.mark.parametrize("how", ["file", "entry"])
+def test_dc_run_without_an_output_cannot_run(typ, tmp_path, name, item, how):
+    paths = outputs(tmp_path, typ, 1.96e-12, 1.71e-12)
+    if how == "file":
+        paths["full"][name].unlink()
+    else:
+        del paths["full"][name]
+    result = netcheck.evaluate(typ, paths["full"], paths["zeroed"], Hand(0.25e-12), KIT_PINS)
+    assert result.failures
+    assert {row["item"]: row["result"] for row in result.rows}[item] == "cannot run"
+
+
+def test_full_ac_is_read_from_the_dc_run(typ, tmp_path):
+    # The zeroed run's ccomp_ac.txt is not a stand-in for the DC run's ccomp.txt.
+    paths = outputs(tmp_path, typ, 1.96e-12, 1.71e-12)
+    paths["full"]["ccomp_ac.txt"] = paths["full"].pop("ccomp.txt")
+    result = netcheck.evaluate(typ, paths["full"], paths["zeroed"], Hand(0.25e-12), KIT_PINS)
+    assert result.rows[-1]["result"] == "cannot run" and "ccomp.txt" in result.failures[0]
+
+
+# ngspice's wrdata of the DC run's C_comp points: appendwrite gives one line
+# of frequency and imag(-i(VPAD)) per bias point, as in the zeroed run's file
+DC_CCOMP = """\
+ 1.00000000e+06  1.21171751e-05 
+ 1.00000000e+06  1.17387491e-05 
+ 1.00000000e+06  1.21487933e-05 
+ 1.00000000e+06  1.21706012e-05 
+ 1.00000000e+06  1.21613736e-05 
+ 1.00000000e+06  1.21744646e-05 
+ 1.00000000e+06  1.22221708e-05 
+ 1.00000000e+06  1.23183628e-05 
+ 1.00000000e+06  1.23997656e-05 
+ 1.00000000e+06  1.25218418e-05 
+ 1.00000000e+06  1.27767954e-05 
+"""
+
+
+def test_dc_run_ccomp_file_by_hand(typ, tmp_path):
+    # trapezoid of the 11 points over 0 to 3.3 V, each imag(-i) / (2 pi 1 MHz)
+    path = tmp_path / "ccomp.txt"
+    path.write_text(DC_CCOMP)
+    currents = np.array([float(line.split()[1]) for line in DC_CCOMP.splitlines()])
+    each = currents / (2 * math.pi * 1e6)
+    expected = (each[1:-1].sum() + (each[0] + each[-1]) / 2) / 10
+    assert study.ac_capacitance(path, typ.vcc) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert expected == pytest.approx(1.947e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["short", "appended", "garbled"])
+def test_dc_run_ccomp_file_garbled_cannot_run(typ, tmp_path, change):
+    lines = DC_CCOMP.splitlines()
+    text = {"short": "\n".join(lines[:-1]), "appended": DC_CCOMP + DC_CCOMP,
+            "garbled": DC_CCOMP.replace("1.22221708e-05", "1.22221708e-0x")}[change]
+    paths = outputs(tmp_path, typ, 1.96e-12, 1.71e-12)
+    paths["full"]["ccomp.txt"].write_text(text)
+    result = netcheck.evaluate(typ, paths["full"], paths["zeroed"], Hand(0.25e-12), KIT_PINS)
+    assert result.rows[-1]["result"] == "cannot run" and len(result.failures) == 1
 
 
 def test_short_ramp_cannot_run(typ, tmp_path):
@@ -382,18 +472,22 @@ def planted_setup(corner, netlist):
 
 def planted_run(name, corner, netlist, folder):
     header, parameters = planted_setup(corner, netlist)
-    run = netcheck.check_run(name, corner, netlist, folder, header=header, pins=False)
+    run = netcheck.check_run(name, corner, netlist, folder, header=header)
     run.files[PLANTED_FILE] = parameters
     return run
 
 
 @pytest.fixture(scope="module")
 def tt_runs(typ):
-    """The committed netlist and its planted copy at tt, full and zeroed."""
+    """The committed netlist and its planted copy at tt, full and zeroed.
+
+    The full run is the reference build's DC run at typ, which make leaves
+    in the cache.
+    """
     folder = RUNS / "typ"
     zeroed = netcheck.zeroed_copy(COMMITTED, folder)
-    runs = [netcheck.check_run("full", typ, COMMITTED, folder / "full"),
-            netcheck.check_run("zeroed", typ, zeroed, folder / "zeroed", pins=False),
+    runs = [netcheck.full_run("full", typ, COMMITTED, folder / "full"),
+            netcheck.check_run("zeroed", typ, zeroed, folder / "zeroed"),
             planted_run("planted full", typ, COMMITTED, folder / "planted_full"),
             planted_run("planted zeroed", typ, zeroed, folder / "planted_zeroed")]
     results = runner.execute_all(runs, cache_dir=CACHE, jobs=2)

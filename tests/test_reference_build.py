@@ -3,6 +3,7 @@
 # =============================================================================
 
 import csv
+import re
 import subprocess
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 import pytest
 from ecdtools import ibis as peer
 
-from handoffaudit.characterise import build, decks, vi
+from handoffaudit.characterise import build, decks, study, vi
 from handoffaudit.ibis import read, read_file, write
 from handoffaudit.ibis.model import COLUMNS
 from handoffaudit.kit import corners
@@ -63,6 +64,12 @@ def test_round_trip():
     assert write(read(again)) == again
 
 
+def test_source_names_the_extracted_netlist():
+    source = " ".join(read_file(IBIS).source.split())
+    assert "extracted with Magic from the sky130 kit layout" in source
+    assert "kit netlist" not in source
+
+
 def test_rows_and_magnitude_order():
     model = built_model()
     for name in vi.TABLES:
@@ -108,7 +115,7 @@ def test_peer_parser_reads_same_numbers():
 # -----------------------------------------------------------------------------
 
 def test_ccomp_against_ramp():
-    # the ramp of the same extracted netlist, which netcheck runs in make
+    # the ramp of the same DC run, as netcheck reports it in make
     path = ROOT / "build" / "netcheck" / "netcheck.csv"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make first")
@@ -120,6 +127,83 @@ def test_ccomp_against_ramp():
 
     _, small_signal = build.load_column("typ", ROOT / "build")
     assert small_signal == pytest.approx(ramp, rel=0.05, abs=0)
+
+
+# -----------------------------------------------------------------------------
+# DC deck
+# -----------------------------------------------------------------------------
+
+ALTER = re.compile(r"^alter (?:(E\w+) gain|(V\w+) dc|(R\w+)) = (\S+)$")
+ANALYSIS = re.compile(r"^(dc|ac|tran) ")
+
+
+def analyses(text):
+    """Each analysis of a deck's control block with its output and the alters before it."""
+    control = text.split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0].splitlines()
+    values, found = {}, []
+    for line in control:
+        if line.startswith("alter "):
+            match = ALTER.match(line)
+            assert match, f"alter of other than a VCVS gain, dc value or resistor: {line}"
+            values[next(name for name in match.groups()[:3] if name)] = float(match.group(4))
+        elif ANALYSIS.match(line):
+            found.append([line.split()[0], None, dict(values)])
+        elif line.startswith("wrdata "):
+            assert found and found[-1][1] is None, f"{line} follows no analysis"
+            found[-1][1] = line.split()[1]
+    return found
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_dc_deck_order(column):
+    corner = corners.load(column)
+    found = analyses(decks.dc_deck(corner, "* header"))
+    sweeps = [f"vi_{state}_{segment}.txt" for state in ("low", "high", "off")
+              for segment in ("coarse_down", "coarse_up", "knee_gnd", "knee_power")]
+    assert [(kind, name) for kind, name, _ in found] == (
+        [("dc", name) for name in sweeps] + [("ac", "ccomp.txt")] * decks.CCOMP_POINTS
+        + [("tran", "ccomp_ramp.txt"), ("tran", "out_ramp.txt"), ("tran", "oe_n_ramp.txt")])
+    assert decks.dc_outputs(corner) == sweeps + ["ccomp.txt", "ccomp_ramp.txt", "out_ramp.txt",
+                                                 "oe_n_ramp.txt"]
+
+    # RPAD closed up to the pin ramps, and each ramp's own gain alone
+    ramps = {"ccomp_ramp.txt": ("EPAD", corner.vcc), "out_ramp.txt": ("EOUT", corner.vccd),
+             "oe_n_ramp.txt": ("EOE_N", corner.vccd)}
+    for kind, name, values in found:
+        closed = name not in ("out_ramp.txt", "oe_n_ramp.txt")
+        assert values.get("RPAD") == (study.R_CLOSED if closed else study.R_OPEN), name
+        gains = {key: value for key, value in values.items() if key.startswith("E")}
+        wanted = {key: 0.0 for key in ("EPAD", "EOUT", "EOE_N") if key in gains}
+        if name in ramps:
+            wanted[ramps[name][0]] = pytest.approx(ramps[name][1])
+        assert gains == wanted, name
+
+    # C_comp points and ramp with the driver off and the input buffer disabled
+    for kind, name, values in found:
+        if name in ("ccomp.txt", "ccomp_ramp.txt"):
+            assert values["VOUT_LEVEL"] == 0 and values["VOE_N"] == pytest.approx(corner.vccd)
+            assert values["VINP_DIS"] == pytest.approx(corner.vccd)
+    assert found[-3][2]["VPAD"] == 0
+    assert [values["VPAD"] for _, name, values in found if name == "ccomp.txt"] == \
+        pytest.approx(decks.ccomp_biases(corner.vcc))
+
+
+def test_dc_deck_alters_no_pwl_source():
+    text = decks.dc_deck(corners.load("typ"), "* header")
+    pwl = {line.split()[0] for line in text.splitlines()
+           if "pwl(" in line.lower() and not line.startswith("*")}
+    assert pwl == {"VUNIT"}
+    altered = {line.split()[1] for line in text.splitlines() if line.startswith("alter ")}
+    assert altered and not altered & pwl
+    assert altered == {"RPAD", "VOUT_LEVEL", "VOE_N", "VINP_DIS", "VPAD", "EPAD", "EOUT",
+                       "EOE_N"}
+
+
+def test_dc_deck_order_check_sees_a_pwl_alter():
+    planted = decks.dc_deck(corners.load("typ"), "* header").replace(
+        "alter EPAD gain = 3.3", "alter VUNIT pwl = [ 0 0 2e-08 3.3 ]")
+    with pytest.raises(AssertionError, match="alter of other than"):
+        analyses(planted)
 
 
 # -----------------------------------------------------------------------------

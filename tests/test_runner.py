@@ -81,6 +81,43 @@ def test_log_errors():
     assert runner.log_errors("\n".join(quiet)) == []
 
 
+# Operating-point sequences as ngspice 45 logs them
+GMIN_PASSED = [
+    "Note: Starting dynamic gmin stepping",
+    "Note: Dynamic gmin stepping completed",
+]
+FALLBACK = [
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Warning: True gmin stepping failed",
+    "Note: Starting source stepping",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
+    "Note: Transient op finished successfully",
+]
+SOURCE_FAILED = FALLBACK[:6]
+SOURCE_RETRIED = SOURCE_FAILED + ["Note: Starting source stepping",
+                                  "Note: Source stepping completed"]
+
+
+def test_operating_point_found():
+    assert runner.operating_point_faults("\n".join(GMIN_PASSED * 3)) == []
+    assert runner.operating_point_faults("\n".join(SOURCE_RETRIED)) == []
+    assert runner.operating_point_faults("") == []
+
+
+@pytest.mark.parametrize("lines, message", [
+    (FALLBACK, "transient-op fallback"),
+    (GMIN_PASSED + FALLBACK + GMIN_PASSED, "transient-op fallback"),
+    (SOURCE_FAILED, "source stepping failed with no later success"),
+    (GMIN_PASSED + SOURCE_FAILED, "source stepping failed with no later success"),
+])
+def test_operating_point_not_found(lines, message):
+    faults = runner.operating_point_faults("\n".join(lines))
+    assert faults and message in faults[0]
+
+
 # -----------------------------------------------------------------------------
 # Fake ngspice
 # -----------------------------------------------------------------------------
@@ -92,6 +129,9 @@ FAKES = {
     "stdout":  GOOD + "echo 'Error: unknown subckt x1'\n",
     "status":  GOOD + "exit 1\n",
     "missing": "printf 'Total analysis time (seconds) = 0.5\\n' > \"$4\"\n",
+    "fallback": GOOD + "echo 'Note: Transient op started' >> \"$4\"\n",
+    "source":  GOOD + "echo 'Warning: source stepping failed' >> \"$4\"\n",
+    "stepped": GOOD + "echo 'Note: Dynamic gmin stepping completed' >> \"$4\"\n",
 }
 
 
@@ -136,6 +176,8 @@ def test_execute_and_cache(tmp_path):
     ("stdout",  "Error: unknown subckt"),
     ("status",  "exit status 1"),
     ("missing", "missing output out.txt"),
+    ("fallback", "transient-op fallback"),
+    ("source",  "source stepping failed"),
 ])
 def test_execute_fails(tmp_path, variant, message):
     ngspice, counter = fake_ngspice(tmp_path, variant)
@@ -146,6 +188,27 @@ def test_execute_fails(tmp_path, variant, message):
     assert str(folder) in str(caught.value)
     assert len(calls(counter)) == 1
     assert not cache.exists() or not any(cache.iterdir())
+
+
+def test_execute_passes_gmin_stepping(tmp_path):
+    ngspice, _ = fake_ngspice(tmp_path, "stepped")
+    outputs, hit = runner.execute(make_run(tmp_path / "run"), tmp_path / "cache", ngspice)
+    assert not hit
+    assert "gmin stepping completed" in outputs["run.log"].read_text()
+
+
+def test_cached_fallback_fails(tmp_path):
+    ngspice, counter = fake_ngspice(tmp_path, "good")
+    cache = tmp_path / "cache"
+    run = make_run(tmp_path / "first")
+    runner.execute(run, cache, ngspice)
+    with open(cache / run.key() / "run.log", "a") as log:
+        log.write("Note: Transient op started\n")
+    folder = tmp_path / "second"
+    with pytest.raises(RunError, match="cached.*transient-op fallback") as caught:
+        runner.execute(make_run(folder), cache, ngspice)
+    assert str(folder) in str(caught.value)
+    assert len(calls(counter)) == 1
 
 
 def test_execute_without_ngspice(tmp_path):

@@ -36,21 +36,35 @@ class BuildError(Exception):
 # Runs
 # -----------------------------------------------------------------------------
 
+def run_inputs(netlist):
+    """Key inputs, start-up file and path placeholders of a run of the netlist."""
+    return dict(key_inputs=[Path(netlist).read_text()], files={".spiceinit": decks.SPICEINIT},
+                placeholders={os.path.abspath(netlist): "NETLIST"})
+
+
+def dc_run(corner, netlist, folder, name=None):
+    """The DC run of one corner: V-I sweeps, C_comp and the OUT and OE_N ramps.
+
+    netcheck takes its full netlist's figures from this run, so the two
+    commands share it through the cache. Its key holds neither the name
+    nor the folder.
+    """
+    header = decks.kit_header(corner, netlist)
+    return runner.Run(name or f"{corner.column}/dc", Path(folder),
+                      decks.dc_deck(corner, header),
+                      decks.dc_outputs(corner) + ["run.log"], **run_inputs(netlist))
+
+
 def column_runs(corner, netlist, build=BUILD):
-    """Three ngspice runs of one corner: the DC and AC analyses, and each edge.
+    """Three ngspice runs of one corner: the DC run, and each edge.
 
     Each ngspice process spends about 50 s expanding the pad's devices
     before it solves anything, so a corner's analyses share three processes.
     """
     header = decks.kit_header(corner, netlist)
-    netlist_text = Path(netlist).read_text()
     folder = build / "runs" / corner.column
-    shared = dict(key_inputs=[netlist_text], files={".spiceinit": decks.SPICEINIT},
-                  placeholders={os.path.abspath(netlist): "NETLIST"})
-    return [
-        runner.Run(f"{corner.column}/dc", folder / "dc", decks.dc_deck(corner, header),
-                   decks.dc_outputs(corner) + ["run.log"], **shared),
-    ] + [
+    shared = run_inputs(netlist)
+    return [dc_run(corner, netlist, folder / "dc")] + [
         runner.Run(f"{corner.column}/vt_{edge}", folder / f"vt_{edge}",
                    decks.vt_deck(corner, edge, header),
                    decks.vt_outputs(edge) + ["run.log"], **shared)
@@ -279,7 +293,7 @@ def assemble(build=BUILD, package=None, misses=MISSES):
     models = [] if "typ" in missed else [model]
     return IbisFile(
         ibis_ver="5.1", file_name=IBIS_PATH.name, file_rev="0.1",
-        source="ngspice runs of the sky130 kit netlist\nof " + CELL,
+        source=f"ngspice runs of {CELL}\nas extracted with Magic from the sky130 kit layout",
         notes=notes(package, corners, misses),
         components=[Component(name=CELL, manufacturer="SkyWater sky130 kit",
                               package=package or zero_package(),

@@ -179,11 +179,12 @@ def table(comparisons):
     return "\n".join(lines)
 
 
-def settings_lines():
+def settings_lines(corners):
     lines = []
     for kind in KINDS:
         limit, _ = decks.vt_settings(tight=kind == "tight")
-        lines.append(f"{kind:<11}step limit {limit:g} s, .options {decks.vt_options(kind == 'tight')}")
+        options = sorted({decks.vt_options(corner, kind == "tight") for corner in corners})
+        lines.append(f"{kind:<11}step limit {limit:g} s, .options {' or '.join(options)}")
     lines.append(f"{'limits':<11}{WAVE_LIMIT_PCT:g}% of the swing, "
                  f"{RAMP_LIMIT_PCT:g}% of the 20 to 80% time")
     return lines
@@ -227,7 +228,7 @@ def main(argv=None):
             print(f"{column}: comparison failed: {error}", file=sys.stderr)
             failed = True
 
-    print("\n".join(settings_lines()))
+    print("\n".join(settings_lines(corners.values())))
     print(table(comparisons))
     print()
     try:

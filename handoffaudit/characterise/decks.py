@@ -3,10 +3,16 @@
 # =============================================================================
 
 import os
+import re
 from importlib import resources
 from string import Template
 
 from handoffaudit.kit.netlist import kit_root
+
+
+class DeckError(Exception):
+    pass
+
 
 # Sweep grid, volts
 SWEEP_LOW = -8.0
@@ -18,6 +24,19 @@ KNEE_STEP = 0.005
 # Bias points of the C_comp run
 CCOMP_POINTS = 11
 CCOMP_FREQUENCY = 1e6
+
+# OUT and OE_N ramps of the DC run: pin, level source, VCVS of the unit ramp.
+# Each pin swings to VCCD over the C_comp ramp time, then holds while the
+# pad settles.
+PIN_RAMPS   = (("out", "VOUT_LEVEL", "EOUT"), ("oe_n", "VOE_N", "EOE_N"))
+SETTLE_TIME = 10e-9
+
+# The pin runs let the step grow to 0.1 ns away from the edges. Against the
+# 20 ps limit of the C_comp ramp this moved both figures by 0.03% at tt and
+# took a quarter of the time.
+PIN_STEP_LIMIT = 100e-12
+
+VOE_N_LINE = re.compile(r"^VOE_N\s+oe_n\s+0\s+\S+[ \t]*$", re.M)
 
 # ngspice start-up file of every run. signoff's own start-up file also sets
 # ngbehavior=hsa, which is left out here: under it every DC point of the pad
@@ -105,32 +124,96 @@ def state_levels(corner, state):
 def dc_outputs(corner):
     names = [f"vi_{state}_{segment}.txt" for state in STATES
              for segment, *_ in sweep_segments(corner.vcc)]
-    return names + ["ccomp.txt"]
+    names += ["ccomp.txt", "ccomp_ramp.txt"]
+    return names + [f"{pin}_ramp.txt" for pin, *_ in PIN_RAMPS]
+
+
+def ramp_state(corner):
+    """Pad state of the kit's OUT to PAD arc, with OUT and OE_N on ramp sources.
+
+    Each of the two pins is a level source in series with a VCVS of the
+    unit ramp, so that an alter of the gain starts the pin's swing.
+    """
+    out_source = ("EOUT       out_step  0         unit 0 0\n"
+                  "VOUT_LEVEL out       out_step  0")
+    text = pad_state(corner, "low", out_source=out_source)
+    text, count = VOE_N_LINE.subn("VOE_N    oe_n     oe_step  0\n"
+                                  "EOE_N    oe_step  0        unit 0 0", text)
+    if count != 1:
+        raise DeckError(f"the pad state holds {count} VOE_N lines to replace, not one")
+    return text
+
+
+def ccomp_ramp_lines(corner):
+    """Driver-off pin ramp from 0 V to Vcc, whose charge over swing is C_comp."""
+    # imported late, because study imports build, which imports this module
+    from handoffaudit.characterise import study
+    return [f"alter EPAD gain = {volts(corner.vcc)}",
+            f"tran {study.RAMP_STEP:g} {study.RAMP_TIME:g}",
+            "let charge = integ(-i(VPAD))",
+            "wrdata ccomp_ramp.txt v(pad) charge",
+            "alter EPAD gain = 0"]
+
+
+def pin_ramp_lines(corner):
+    """OUT and OE_N swings in the arc's state, with PAD open.
+
+    OUT swings with OE_N low, as the arc holds it. OE_N swings with OUT low,
+    so the driver goes from pulling PAD low to off and PAD stays at 0 V.
+    """
+    from handoffaudit.characterise import study
+    vccd = volts(corner.vccd)
+    stop = study.RAMP_TIME + SETTLE_TIME
+    lines = ["* OUT and OE_N in the arc's state, PAD open",
+             f"alter RPAD = {study.R_OPEN:g}", "alter VOUT_LEVEL dc = 0",
+             "alter VOE_N dc = 0", "alter VINP_DIS dc = 0"]
+    for pin, source, gain in PIN_RAMPS:
+        lines += [f"* {pin}", f"alter {gain} gain = {vccd}",
+                  f"tran {study.RAMP_STEP:g} {stop:g} 0 {PIN_STEP_LIMIT:g}",
+                  f"let charge = integ(-i({source}))",
+                  f"wrdata {pin}_ramp.txt v({pin}) charge",
+                  f"alter {gain} gain = 0"]
+    return lines
 
 
 def dc_deck(corner, header):
-    """The three V-I sweeps and the C_comp points of one corner in one run."""
-    lines = []
+    """The V-I sweeps, C_comp and the OUT and OE_N ramps of one corner in one run.
+
+    Only VCVS gains, dc values and RPAD are altered between analyses,
+    because an operating point after altering a pwl source failed on this
+    pad.
+    """
+    from handoffaudit.characterise import study
+    lines = ["* pin source closed", f"alter RPAD = {study.R_CLOSED:g}"]
+
+    # V-I sweeps
     for state in STATES:
         out, oe_n = state_levels(corner, state)
-        lines += [f"* {state}", f"alter VOUT dc = {volts(out)}",
+        lines += [f"* {state}", f"alter VOUT_LEVEL dc = {volts(out)}",
                   f"alter VOE_N dc = {volts(oe_n)}"]
         for name, start, stop, step in sweep_segments(corner.vcc):
             lines.append(f"dc VPAD {volts(start)} {volts(stop)} {volts(step)}")
             lines.append(f"wrdata vi_{state}_{name}.txt -i(VPAD)")
+
     # The input buffer's Schmitt trigger draws a charge spike near its trip
     # points, which an AC bias point can land on, so C_comp is taken with
     # the buffer disabled.
     out, oe_n = state_levels(corner, "off")
-    lines += ["* C_comp", f"alter VOUT dc = {volts(out)}", f"alter VOE_N dc = {volts(oe_n)}",
+    lines += ["* C_comp", f"alter VOUT_LEVEL dc = {volts(out)}",
+              f"alter VOE_N dc = {volts(oe_n)}",
               f"alter VINP_DIS dc = {volts(corner.vccd)}", "set appendwrite"]
     for bias in ccomp_biases(corner.vcc):
         lines.append(f"alter VPAD dc = {volts(bias)}")
         lines.append(f"ac lin 1 {CCOMP_FREQUENCY:g} {CCOMP_FREQUENCY:g}")
         lines.append("wrdata ccomp.txt imag(-i(VPAD))")
+    lines += ["unset appendwrite", "alter VPAD dc = 0"]
+
+    # C_comp ramp, then OUT and OE_N
+    lines += ["* C_comp ramp"] + ccomp_ramp_lines(corner) + pin_ramp_lines(corner)
     return template("pad_dc.sp").substitute(
         column=corner.column, header=header, temp=volts(corner.temperature),
-        state=pad_state(corner, "low"), analyses="\n".join(lines))
+        state=ramp_state(corner), ramp_time=f"{study.RAMP_TIME:g}",
+        r_open=f"{study.R_OPEN:g}", analyses="\n".join(lines))
 
 
 def ccomp_ramp_deck(corner, header, start, stop, rise=20e-9, step=20e-12):
@@ -207,9 +290,24 @@ def vt_settings(tight=False):
     return VT_LIMIT, VT_TRTOL
 
 
-def vt_options(tight=False):
+# Linear solver of the transient decks, by column. At tt one net of the
+# extracted pad is held only by off PMOS (about 3e-13 S each), and under KLU
+# at reltol = 1e-4 the last Newton pass of the operating point fails there,
+# so ngspice falls back to a transient op. Sparse 1.3 finds the operating
+# point. No tie of that net kept every other node within 1 mV at all three
+# corners, and Sparse costs 2.1 to 2.6 times KLU's analysis time, so it is
+# used at typ only.
+SOLVERS = {"typ": "sparse"}
+DEFAULT_SOLVER = "klu"
+
+
+def solver(corner):
+    return SOLVERS.get(corner.column, DEFAULT_SOLVER)
+
+
+def vt_options(corner, tight=False):
     _, trtol = vt_settings(tight)
-    return f"klu trtol={trtol:g} reltol={VT_RELTOL:g} abstol={VT_ABSTOL:g}"
+    return f"{solver(corner)} trtol={trtol:g} reltol={VT_RELTOL:g} abstol={VT_ABSTOL:g}"
 
 
 def vt_deck(corner, edge, header, tight=False):
@@ -234,5 +332,5 @@ def vt_deck(corner, edge, header, tight=False):
         edge=edge, r_fixture=f"{R_FIXTURE:g}", column=corner.column, header=header,
         temp=volts(corner.temperature),
         state=pad_state(corner, "low", out_source=out_source),
-        options=vt_options(tight),
+        options=vt_options(corner, tight),
         analyses="\n".join(lines))

@@ -5,13 +5,12 @@
 import csv
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from handoffaudit.characterise import decks, runner, study
+from handoffaudit.characterise import build, decks, runner, study
 from handoffaudit.kit import corners as kit_corners
 from handoffaudit.kit import junction, liberty
 
@@ -21,18 +20,12 @@ BUILD = Path("build")
 JUNCTION_LIMIT_PCT = 10.0
 PIN_RATIO          = 1.35
 
-# OUT and OE_N swing to VCCD over the C_comp ramp time, then hold while the
-# pad settles
-PINS        = ("OUT", "OE_N")
-SETTLE_TIME = 10e-9
+PINS = ("OUT", "OE_N")
 
-# The pin runs let the step grow to 0.1 ns away from the edges. Against the
-# 20 ps limit of the C_comp ramp this moved both figures by 0.03% at tt and
-# took a quarter of the time.
-PIN_STEP_LIMIT = 100e-12
-
-OUTPUTS_CCOMP = ("ccomp_ramp.txt", "ccomp_ac.txt")
-OUTPUTS_PINS  = ("out_ramp.txt", "oe_n_ramp.txt")
+# Outputs of the zeroed run, and the AC C_comp file of the full netlist's
+# run, which is the reference build's DC run
+OUTPUTS = ("ccomp_ramp.txt", "ccomp_ac.txt")
+FULL_AC = "ccomp.txt"
 
 CSV_FIELDS = ("corner", "item", "value_pf", "reference_pf", "deviation", "limit", "result")
 
@@ -46,7 +39,7 @@ class NetcheckError(Exception):
 # -----------------------------------------------------------------------------
 
 DECK = Template("""\
-* netcheck: driver-off C_comp${pins_title} at ${column}
+* netcheck: driver-off C_comp at ${column}
 ${header}
 .temp ${temp}
 ${state}
@@ -70,35 +63,20 @@ quit 0
 .end
 """)
 
-VOE_N_LINE = re.compile(r"^VOE_N\s+oe_n\s+0\s+\S+[ \t]*$", re.M)
-
-
 def state(corner):
-    """Pad state of the kit's OUT to PAD arc, with OUT and OE_N on ramp sources.
-
-    Each of the two pins is a level source in series with a VCVS of the
-    unit ramp, so that an alter of the gain starts the pin's swing.
-    """
-    out_source = ("EOUT       out_step  0         unit 0 0\n"
-                  "VOUT_LEVEL out       out_step  0")
-    text = decks.pad_state(corner, "low", out_source=out_source)
-    text, count = VOE_N_LINE.subn("VOE_N    oe_n     oe_step  0\n"
-                                  "EOE_N    oe_step  0        unit 0 0", text)
-    if count != 1:
-        raise NetcheckError(f"the pad state holds {count} VOE_N lines to replace, not one")
-    return text
+    """Pad state of the kit's OUT to PAD arc, with OUT and OE_N on ramp sources."""
+    try:
+        return decks.ramp_state(corner)
+    except decks.DeckError as error:
+        raise NetcheckError(str(error)) from None
 
 
 def ccomp_lines(corner):
     vccd = decks.volts(corner.vccd)
     lines = ["* C_comp, driver off and input buffer disabled",
              f"alter VOE_N dc = {vccd}", f"alter VINP_DIS dc = {vccd}",
-             f"alter RPAD = {study.R_CLOSED:g}",
-             f"alter EPAD gain = {decks.volts(corner.vcc)}",
-             f"tran {study.RAMP_STEP:g} {study.RAMP_TIME:g}",
-             "let charge = integ(-i(VPAD))",
-             "wrdata ccomp_ramp.txt v(pad) charge",
-             "alter EPAD gain = 0", "set appendwrite"]
+             f"alter RPAD = {study.R_CLOSED:g}"]
+    lines += decks.ccomp_ramp_lines(corner) + ["set appendwrite"]
     for bias in decks.ccomp_biases(corner.vcc):
         lines += [f"alter VPAD dc = {decks.volts(bias)}",
                   f"ac lin 1 {decks.CCOMP_FREQUENCY:g} {decks.CCOMP_FREQUENCY:g}",
@@ -106,49 +84,41 @@ def ccomp_lines(corner):
     return lines + ["unset appendwrite", "alter VPAD dc = 0"]
 
 
-def pin_lines(corner):
-    """OUT and OE_N swings in the arc's state, with PAD open.
-
-    OUT swings with OE_N low, as the arc holds it. OE_N swings with OUT low,
-    so the driver goes from pulling PAD low to off and PAD stays at 0 V.
-    """
-    vccd = decks.volts(corner.vccd)
-    stop = study.RAMP_TIME + SETTLE_TIME
-    lines = ["* OUT and OE_N in the arc's state, PAD open",
-             f"alter RPAD = {study.R_OPEN:g}", "alter VOE_N dc = 0", "alter VINP_DIS dc = 0"]
-    for pin, source, gain in (("out", "VOUT_LEVEL", "EOUT"), ("oe_n", "VOE_N", "EOE_N")):
-        lines += [f"* {pin}", f"alter {gain} gain = {vccd}",
-                  f"tran {study.RAMP_STEP:g} {stop:g} 0 {PIN_STEP_LIMIT:g}",
-                  f"let charge = integ(-i({source}))",
-                  f"wrdata {pin}_ramp.txt v({pin}) charge",
-                  f"alter {gain} gain = 0"]
-    return lines
-
-
-def deck(corner, header, pins=True):
-    analyses = ccomp_lines(corner) + (pin_lines(corner) if pins else [])
+def deck(corner, header):
     return DECK.substitute(
-        pins_title=", OUT and OE_N" if pins else "", column=corner.column or corner.library,
-        header=header, temp=decks.volts(corner.temperature), state=state(corner),
+        column=corner.column or corner.library, header=header,
+        temp=decks.volts(corner.temperature), state=state(corner),
         ramp_time=f"{study.RAMP_TIME:g}", r_open=f"{study.R_OPEN:g}",
-        analyses="\n".join(analyses))
+        analyses="\n".join(ccomp_lines(corner)))
 
 
-def outputs(pins=True):
-    return list(OUTPUTS_CCOMP) + (list(OUTPUTS_PINS) if pins else []) + ["run.log"]
+def outputs():
+    return list(OUTPUTS) + ["run.log"]
 
 
-def check_run(name, corner, netlist, folder, header=None, pins=True):
+def check_run(name, corner, netlist, folder, header=None):
     """One ngspice run of a netlist at a corner, keyed without its paths."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise NetcheckError(f"{netlist}: netlist not found")
     if header is None:
         header = decks.kit_header(corner, netlist)
-    return runner.Run(name, Path(folder), deck(corner, header, pins), outputs(pins),
+    return runner.Run(name, Path(folder), deck(corner, header), outputs(),
                       key_inputs=[netlist.read_text()],
                       files={".spiceinit": decks.SPICEINIT},
                       placeholders={os.path.abspath(netlist): "NETLIST"})
+
+
+def full_run(name, corner, netlist, folder):
+    """The reference build's DC run of the netlist, which holds the full figures.
+
+    Its key is the build's, so whichever of the build and netcheck runs
+    first leaves it in the cache for the other.
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise NetcheckError(f"{netlist}: netlist not found")
+    return build.dc_run(corner, netlist, folder, name)
 
 
 # -----------------------------------------------------------------------------
@@ -224,11 +194,11 @@ class CornerResult:
         self.add(item, result="cannot run")
 
 
-def capacitances(paths, corner):
+def capacitances(paths, corner, ac="ccomp_ac.txt"):
     """Ramp and AC C_comp (pF) of one run."""
     try:
         ramp = study.ramp_capacitance(paths["ccomp_ramp.txt"], corner.vcc) * 1e12
-        ac = study.ac_capacitance(paths["ccomp_ac.txt"], corner.vcc) * 1e12
+        ac = study.ac_capacitance(paths[ac], corner.vcc) * 1e12
     except (study.StudyError, KeyError) as error:
         raise NetcheckError(f"{corner.column}: {error}") from None
     return ramp, ac
@@ -242,10 +212,10 @@ def pin_capacitance(paths, name, corner):
 
 
 def evaluate(corner, full, zeroed, estimate, kit_pins):
-    """Rows and failures of one corner from the two runs' outputs."""
+    """Rows and failures of one corner from the outputs of the DC and zeroed runs."""
     result = CornerResult(corner.column)
     try:
-        full_ramp, full_ac = capacitances(full, corner)
+        full_ramp, full_ac = capacitances(full, corner, FULL_AC)
         zeroed_ramp, zeroed_ac = capacitances(zeroed, corner)
     except NetcheckError as error:
         result.fail("C_comp", str(error))
@@ -357,11 +327,11 @@ def run_netcheck(netlist, columns, jobs=None, build_dir=BUILD, stream=sys.stdout
             raise NetcheckError(f"{column}: hand calculation: {error}") from None
         kit_pins[column] = {pin: liberty.pin_capacitance(column, pin) for pin in PINS}
 
-    runs = []
-    for column, corner in corners.items():
-        runs.append(check_run(f"{column}/full", corner, netlist, folder / column / "full"))
-        runs.append(check_run(f"{column}/zeroed", corner, zeroed, folder / column / "zeroed",
-                              pins=False))
+    # the DC runs first, as they are the longest
+    runs = [full_run(f"{column}/full", corner, netlist, folder / column / "full")
+            for column, corner in corners.items()]
+    runs += [check_run(f"{column}/zeroed", corner, zeroed, folder / column / "zeroed")
+             for column, corner in corners.items()]
     results = runner.execute_all(runs, cache_dir=build_dir / "cache", jobs=jobs)
 
     rows, failures = [], []

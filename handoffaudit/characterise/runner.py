@@ -60,9 +60,39 @@ class Run:
         return digest.hexdigest()
 
 
+# Operating point not found by the DC analysis. ngspice then starts a
+# transient from the initial state and takes its last point as the operating
+# point, which leaves weakly held nodes and line ends where they started.
+FALLBACK = re.compile(r"\btransient op started\b", re.IGNORECASE)
+STEPPING = re.compile(r"\b(source|gmin) stepping (completed|failed)\b", re.IGNORECASE)
+
+
 def log_errors(text):
     return [line.strip() for line in text.splitlines()
             if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+
+
+def operating_point_faults(text):
+    """Operating points that the DC analysis did not find.
+
+    A failed source stepping counts unless a later stepping in the log
+    completes, and the transient-op fallback always counts.
+    """
+    faults = []
+    unanswered = None
+    for line in text.splitlines():
+        if FALLBACK.search(line):
+            faults.append("operating point from ngspice's transient-op fallback: " + line.strip())
+        match = STEPPING.search(line)
+        if match is None:
+            continue
+        if match.group(2).lower() == "completed":
+            unanswered = None
+        elif match.group(1).lower() == "source":
+            unanswered = line.strip()
+    if unanswered is not None:
+        faults.append("source stepping failed with no later success: " + unanswered)
+    return faults
 
 
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
@@ -116,6 +146,12 @@ def execute(run, cache_dir=None, ngspice="ngspice"):
     if cached is not None and all((cached / name).is_file() for name in run.outputs):
         for name in run.outputs:
             shutil.copyfile(cached / name, folder / name)
+        # a cache entry from before the fallback check is judged again
+        if "run.log" in run.outputs:
+            faults = operating_point_faults((folder / "run.log").read_text(errors="replace"))
+            if faults:
+                raise RunError(f"run {run.name} failed in {folder} (cached): "
+                               + "; ".join(faults[:5]))
         return {name: folder / name for name in run.outputs}, True
 
     for name in run.outputs:
@@ -130,7 +166,7 @@ def execute(run, cache_dir=None, ngspice="ngspice"):
         raise RunError(f"{folder}: {ngspice} not found") from error
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
     log += result.stdout.decode(errors="replace")
-    errors = log_errors(log)
+    errors = log_errors(log) + operating_point_faults(log)
     if result.returncode != 0:
         errors.insert(0, f"ngspice exit status {result.returncode}")
     missing = [name for name in run.outputs if not (folder / name).is_file()]

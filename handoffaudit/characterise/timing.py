@@ -202,7 +202,7 @@ def deck(corner, header, loads=LOADS, divisor=1):
         state=decks.pad_state(corner, "low", out_source=out_source()),
         closed=f"{R_CLOSED:g}", open=f"{R_OPEN:g}", leak=amperes(leak), count=count,
         leak_total=amperes(leak * count), loads="\n".join(netlist),
-        options=decks.vt_options(), analyses="\n".join(analyses(corner, loads, divisor)))
+        options=decks.vt_options(corner), analyses="\n".join(analyses(corner, loads, divisor)))
 
 
 def open_count(loads):

@@ -1,10 +1,17 @@
-* pad_dc: V-I sweeps and C_comp of the pad at ${column}
+* pad_dc: V-I sweeps, C_comp and OUT and OE_N ramps of the pad at ${column}
 ${header}
 .temp ${temp}
 ${state}
 
-* pin source
-VPAD pad 0 dc 0 ac 1
+* unit ramp, scaled per source by the gain of its VCVS
+VUNIT    unit     0         pwl(0 0 ${ramp_time} 1)
+
+* PAD source, through RPAD. RPAD is altered to 100 uohm for the sweeps, the
+* C_comp points and the C_comp ramp, where it moves the pin by 0.1 mV per
+* ampere, and back to open for the OUT and OE_N ramps, which need PAD free.
+RPAD     pad      pin       ${r_open}
+VPAD     pin      pad_step  dc 0 ac 1
+EPAD     pad_step 0         unit 0 0
 
 .options klu
 .control
