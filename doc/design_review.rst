@@ -233,3 +233,13 @@ The faults below were raised against the plan once the solver, the extraction an
      - medium
      - No deck uses a shunt option, and any other convergence aid is held to the operating-point comparison of R22.
      - ``tests/test_convergence.py`` (no ``gshunt`` or ``rshunt`` option in any deck that the project renders) and run P1.
+   * - R25
+     - No step of the order of work built the row that ``rise_fall_exchanged`` is aimed at, so the fault would fail signoff's faults check or stay without an entry.
+     - medium
+     - The row ``fixture_replay_error_pct`` and the fault's entry land with the rule that keeps the waveform tables true to their runs.
+     - The ``rise_fall_exchanged`` ``[[fault]]`` entry of ``signoff/gpio.toml`` on ``spec:fixture_replay_error_pct``, and ``tests/test_bench_fixture.py``.
+   * - R26
+     - The row rule judged the table's crossings at levels taken from where the column is cut, which moves the 80% level by up to 0.67% of the 20 to 80% time.
+     - low
+     - Each table's 20, 50 and 80% crossings are taken at the levels of its raw run's own first and last values.
+     - ``tests/test_vt_tables.py`` (a shift just inside and just past the bound in both senses, a run that creeps after the cut, a table with no crossing), and ``tests/test_reference_build.py``, which holds every table of the reference build to its raw run.

@@ -94,6 +94,18 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - B5
      - ``make check JOBS=5`` in the working tree with the dc run that holds netcheck's full-netlist analyses, whose V-t runs came from ``build/cache`` of run B4
      - C_comp of section 4, ``[Ramp]`` of section 5, the junction and pin checks of section 7
+   * - B6
+     - ``python3 -m handoffaudit build --columns=`` on the raw tables of run B5, with the row rule that keeps each table's crossings and thins to 0.1% of the swing
+     - the waveform tables of section 5
+   * - T6
+     - ``python3 -m benches.timing`` at each corner in the working tree of run B6, with the headers of run T5, whose transistor references came from ``build/cache``
+     - the playback of the tables that keep their crossings, section 11
+   * - F1
+     - ``python3 -m benches.fixture`` at each corner in the working tree of run B6, and on a copy of the tree with ``tests/faults/rise_fall_exchanged.patch`` applied and the IBIS file written again from the same raw tables
+     - the fixture replay row of section 5.1
+   * - CI7
+     - ``.ci/run`` on a clean clone of commit e2634bc with an empty HOME, held to cores 0 and 1 by ``taskset``, while other runs used cores 2 to 7
+     - the budget of section 10
    * - C2
      - ``python3 -m handoffaudit.characterise.convergence --columns typ`` on the committed extracted netlist in the tree of run B4
      - the convergence rule of section 9 on the typ V-t runs under Sparse 1.3
@@ -175,27 +187,76 @@ As a second simulation, the driver-off ramp of the pin from 0 V to Vcc of runs N
 5. Waveforms and [Ramp]
 -----------------------
 
-Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground or to the column's Vcc, with time 0 at the edge's 50% point. The pad's drive keeps growing for about 150 ns after the edge, so every run covers 600 ns, and each table ends once the pad has stayed within 0.1% of its swing for 20 samples. The table below gives the points kept in each table (within 0.5% of the swing of the run) and its last time, from run B3.
+Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground or to the column's Vcc, with time 0 at the edge's 50% point. The pad's drive keeps growing for about 150 ns after the edge, so every run covers 600 ns, and each table ends once the pad has stayed within 0.1% of its swing for 20 samples. Each table keeps the points on each side of every column's 20, 50 and 80% crossing and is otherwise thinned to 0.1% of the swing (method section 5). The table below gives the points of each table and the worst crossing of its three columns, in % of the raw run's 20 to 80% time, from run B6, beside the tables of run B5, which were thinned to 0.5% of the swing by the voltage bound alone. The bound is 0.2%.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 32 12 18 12 18 12
 
    * - Table
-     - Points
+     - Points, B5
+     - Worst crossing, B5 (typ, min, max)
+     - Points, B6
+     - Worst crossing, B6
      - Last time (ns)
    * - ``[Rising Waveform]``, 50 ohm to 0 V
      - 38
+     - 2.29, 1.48, 1.96
+     - 107
+     - 0.000
      - 340.0
    * - ``[Rising Waveform]``, 50 ohm to Vcc
      - 26
+     - 0.81, 0.83, 1.17
+     - 76
+     - 0.001
      - 10.4
    * - ``[Falling Waveform]``, 50 ohm to 0 V
      - 26
+     - 0.73, 0.79, 1.26
+     - 79
+     - 0.000
      - 23.1
    * - ``[Falling Waveform]``, 50 ohm to Vcc
      - 26
+     - 0.81, 0.97, 0.75
+     - 79
+     - 0.000
      - 268.3
+
+The crossings of run B6 differ from the runs' only by the rounding of the table's time axis to 0.1 ps. The tables were thinned to 0.1% and not 0.5% of the swing because of the fixture replay row of section 5.1.
+
+5.1 Fixture replay
+^^^^^^^^^^^^^^^^^^
+
+The row ``fixture_replay_error_pct`` plays the table model of each column with the project's solver into its own two 50 ohm fixtures, both edges, and compares it with the transistor run of the same fixture in ``build/raw``, from table time 0 to 50 ns past the last table point, as the greatest difference in % of the run's swing. Its limit is 1%. Run F1 gives the figures below for the tables of run B6, beside the same bench on tables thinned to 0.5% and 0.2% of the swing with the crossings kept, and on the model with the ``rise_fall_exchanged`` fault applied to a copy of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Tables (run F1)
+     - Typ (%)
+     - Min (%)
+     - Max (%)
+   * - thinned to 0.5% of the swing, 39 to 52 points
+     - 1.06
+     - 1.02
+     - 1.45
+   * - thinned to 0.2%, 54 to 77 points
+     - 0.54
+     - 0.61
+     - 0.71
+   * - thinned to 0.1%, 76 to 107 points (the reference)
+     - 0.27
+     - 0.36
+     - 0.41
+   * - the reference with ``rise_fall_exchanged``
+     - 102.6
+     - 102.9
+     - 100.9
+
+At 0.5% the worst differences lay on the fast part of the edges (typ falling into 50 ohm to 0 V at 1.40 ns, max rising into 50 ohm to Vcc at 1.10 ns). Between two rows the solver's switching coefficients are linear in time while the V-I tables are not, so the replay bows away from the table's straight segments. The K solve also takes the C_comp current from the slope of the thinned table, and with C_comp set to 0 the replay met the table's own points within 0.03% in a trial of the bench on the 0.5% tables. The worst case of the reference is the max rising edge into 50 ohm to Vcc (0.41% at 1.03 ns). The exchanged tables fail on their values, by about the whole swing, in every case. The bench takes about 3 s of CPU per corner.
 
 The ``[Ramp]`` entries of run B5 are given below (B3 gave 8.104 ns for the typ falling time, before the typ V-t runs moved to Sparse 1.3) as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
 
@@ -216,7 +277,7 @@ The ``[Ramp]`` entries of run B5 are given below (B3 gave 8.104 ns for the typ f
      - 1.243/13.288
      - 2.868/4.397
 
-The rising edge at the ff corner into 50 ohm to ground reaches half of its swing 3.1 ns after the OUT edge and then rises slowly, to 80% at 15.5 ns and 95% at 33.5 ns (run B3). Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every ``[Ramp]`` lies within 2.7% of the 20 to 80% time of its waveform table, and every waveform's first and last points lie within 0.30% of the swing of the DC load-line intersection of the V-I tables and the fixture (runs B3 and B5, ``python -m handoffaudit check``), against limits of 5% and 2%. The ``[Ramp]`` times are taken from the raw runs and are shorter than the tables' own 20 to 80% times, by up to 2.7% on the typ rising edge into 50 ohm to ground (B5), because the thinned tables keep few points between their 20% and 80% levels.
+The rising edge at the ff corner into 50 ohm to ground reaches half of its swing 3.1 ns after the OUT edge and then rises slowly, to 80% at 15.5 ns and 95% at 33.5 ns (run B3). Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every ``[Ramp]`` lies within 0.12% of the 20 to 80% time of its waveform table in run B6, against 2.7% in run B5, and every waveform's first and last points lie within 0.30% of the swing of the DC load-line intersection of the V-I tables and the fixture (runs B3, B5 and B6, ``python -m handoffaudit check``), against limits of 5% and 2%. The check takes the table's own first and last values as its levels, so a small difference remains.
 
 6. Run time
 -----------
@@ -821,43 +882,50 @@ The study decks of section 8 use the default reltol, and their convergence was c
 10. Budget
 ----------
 
-Run CI4, ``.ci/run`` on a clean clone of commit 2c74df3 (the extracted reference) with an empty HOME, held to cores 2 and 3 by ``taskset``, ended with SIGNOFF PASS in 49.9 minutes of wall time, against the limit of 60 minutes on 2 cores. Its stages are given below.
+Run CI7, ``.ci/run`` on a clean clone of commit e2634bc (Sparse 1.3 in the typ transient decks, netcheck's full run shared with the build's dc run) with an empty HOME, held to cores 0 and 1 by ``taskset``, ended with SIGNOFF PASS in 48.8 minutes of wall time, against the limit of 60 minutes on 2 cores. Its stages are given below beside run CI4 of the step before.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 32
+   :widths: 52 16 16 16
 
    * - Stage
-     - Wall (min)
-     - Source
-   * - installs and the pending-list check
-     - 0.2
-     - CI4
-   * - netlists, Magic extraction, LVS, junction area, port order and PAD wiring check
-     - 1.4
-     - CI4, the rest of ``make check`` less the stages below
-   * - ``netcheck`` (six ngspice runs)
+     - CI4 (min)
+     - CI7 (min)
+     - CI7 source
+   * - installs, netlists, Magic extraction, LVS, junction area, port order, PAD wiring check, ``check`` and the audit of the handed-over sample
+     - 1.6
+     - 1.9
+     - the rest of the run less the stages below
+   * - ``netcheck`` (since CI7 the three dc runs of the build and the three zeroed runs)
      - 5.8
-     - CI4, 346 s
-   * - characterisation of three corners (nine ngspice runs)
+     - 11.2
+     - 670 s
+   * - characterisation of three corners (since CI7 the six V-t runs, the dc runs coming from the cache)
      - 12.3
-     - CI4, 735 s
-   * - unit tests (2105 passed, 20 listed misses)
+     - 6.2
+     - 371 s
+   * - unit tests
      - 5.7
-     - CI4, 340 s
+     - 5.9
+     - 356 s, 2140 passed and 20 listed misses
    * - signoff ``spec`` (``vi`` and ``solver`` benches)
      - 8.4
-     - CI4, 501 s
+     - 10.3
+     - 620 s
    * - signoff ``faults`` (three planted ``vi`` faults)
      - 16.0
-     - CI4, 958 s
+     - 13.3
+     - 800 s
    * - all
      - 49.9
-     - CI4
+     - 48.8
+     - 2929 s
 
-Two changes of this step bring the faults back within the limit. signoff hands each bench a netlist file that includes the project's netlist by its absolute path, which differs in every copy, so the bench keys of the earlier steps never matched in a fault's copy and every fault reran its references at three corners. The keys now hash the included text. The ``vi`` bench also keeps the current of every pin it has run in a store keyed by header, netlist and pad state, and runs only the pins that a fault's tables add. In CI4 ``pulldown_min_max`` ran no pin, ``pullup_vs_pin`` 67 or 68 of about 211 a corner, and ``pulldown_length`` 41 or 42 a corner. Run CI3, the same on commit 55b7a8b and cores 0 and 1, had neither change. Its make check took 22 minutes, its unit tests 5.2 and its ``spec`` stage 8.6, and its faults ran every pin again, so it was stopped in the faults stage at 49 minutes with the ``pulldown_length`` fault still building. The characterisation now starts its longest runs first, which took that stage from 838 to 735 s.
+netcheck and the characterisation together took 17.4 minutes against 18.1, because the full netlist is now simulated once per corner and the typ V-t runs no longer wait on the transient-op fallback. The rest moves with the machine's load, because the two clones of CI4 and CI7 shared the machine with other runs on the remaining cores.
 
-The projection of the next step adds the gate-node study, which runs by hand and not in CI, and the ``fixture_replay_error_pct`` row with its ``rise_fall_exchanged`` fault, which plays the table model alone and needs no transistor run.
+The signoff stage keys and the vi bench's point store of the step before are kept. signoff hands each bench a netlist file that includes the project's netlist by its absolute path, which differs in every copy, so the bench keys hash the included text, and the ``vi`` bench runs only the pins that a fault's tables add.
+
+The next step adds the ``fixture`` bench, about 3 s of CPU per corner, and the ``rise_fall_exchanged`` fault, whose build writes the IBIS file again from ``build/raw`` and needs no transistor run.
 
 11. Solver and timing bench
 ---------------------------
@@ -927,6 +995,33 @@ The ``timing`` bench holds the playback to the transistor pad. Run T5 gives the 
      - 0.3, 9.1
      - 1.1, 12.2
      - 0.6, 3.1
+
+Run T6 played the tables of run B6, which keep each run's crossings and are thinned to 0.1% of the swing (section 5), into the same loads against the same transistor references, which came from ``build/cache`` of run T5. The worst edge per load is given below. The truer tables did not bring the playback closer to the pad. The worst 20 to 80% error moved from 10.3 to 12.2% at typ, from 12.2 to 12.7% at min and from 9.6 to 9.9% at max, and the worst 50% error, into 33 ohm at every corner, from 3.9 to 4.7%, 3.6 to 4.5% and 9.2 to 8.5%. Of the twelve worst 20 to 80% figures four fell, seven rose and one stayed. The thinned tables' errors of up to 2.3% of a 20 to 80% time had partly offset the model's own error, which stays above 5% on the falling edge's 20 to 80% time at every load but the 65 ohm line at max.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Load, worst edge (%)
+     - T6 typ t50, t2080
+     - T6 min t50, t2080
+     - T6 max t50, t2080
+   * - 33 ohm to VDDIO / 2
+     - 4.7, 8.0
+     - 4.5, 8.0
+     - 8.5, 9.9
+   * - 10 pF
+     - 1.0, 8.2
+     - 1.4, 9.1
+     - 0.5, 9.2
+   * - 50 ohm line, Td 0.4 ns, 2 pF
+     - 1.6, 12.2
+     - 1.4, 8.9
+     - 0.8, 7.4
+   * - 65 ohm line, Td 1 ns, 10 pF
+     - 0.4, 8.6
+     - 1.2, 12.7
+     - 0.7, 3.0
 
 The cause was measured in runs T1, T4 and T5. At a load placed at the pin, the pad's own switching coefficient follows from the pin current less C_comp, the clamps and the other driver, divided by the driver's V-I table (Kd for a falling edge, Ku for a rising one). The bench prints its ratio to the coefficient that the two 50 ohm fixtures give, from the later of the 20% time and the time that coefficient reaches 0.05 up to the 80% time. The least and greatest ratios are given below, from run T1 on the schematic netlist and run T5 on the extracted one. Run T4 gave the min and max ratios within 0.04 of run T5's.
 
@@ -1077,7 +1172,7 @@ Only the fixture that is nearly the 10 pF bench load itself comes near the bound
      - -1.00 to -0.825
      - -101.47 to -113.51
 
-The audit of each planted fault's IBIS file against the reference (``tests/test_audit.py``, on the build of a clean clone of commit 4e4ae26, schematic netlist) named the keywords and columns below. On the extracted reference of run B3 the ``pulldown_length`` sample, characterised again at typ, also gives an error in the max column, which the fault leaves alone: the typ data re-select the V-I rows and waveform times that all columns share, and the max rising 20 to 80% time into the 50 ohm line then moves 5.2% against the 5% limit. That case is a listed miss (``design:audit_resampled``).
+The audit of each planted fault's IBIS file against the reference (``tests/test_audit.py``, on the build of a clean clone of commit 4e4ae26, schematic netlist) named the keywords and columns below. On the extracted reference of run B3 the ``pulldown_length`` sample, characterised again at typ, also gave an error in the max column, which the fault leaves alone. The typ data re-select the V-I rows and waveform times that all columns share, and with waveform tables thinned to 0.5% of the swing the max rising 20 to 80% time into the 50 ohm line then moved 5.2% against the 5% limit. With the tables of run B6, thinned to 0.1%, the sample written again by ``tests/cases/handed_faults.py`` on the build of run B6 gives errors in the typ column alone, so that case is no longer a listed miss.
 
 .. list-table::
    :header-rows: 1

@@ -46,13 +46,13 @@ def command_build(arguments):
     from handoffaudit.characterise import build, runner
     from handoffaudit.ibis import writer
     columns = column_list(arguments.columns)
-    if columns:
-        try:
+    try:
+        if columns:
             build.characterise(columns, netlist=Path(arguments.netlist), jobs=arguments.jobs)
-        except runner.RunError as error:
-            raise SystemExit(f"build: {error}")
-    package = build.load_package(arguments.package) if arguments.package else None
-    ibis = build.assemble(package=package)
+        package = build.load_package(arguments.package) if arguments.package else None
+        ibis = build.assemble(package=package)
+    except (runner.RunError, build.BuildError) as error:
+        raise SystemExit(f"build: {error}")
     build.IBIS_PATH.parent.mkdir(parents=True, exist_ok=True)
     writer.write_file(ibis, build.IBIS_PATH)
     print(f"wrote {build.IBIS_PATH}")

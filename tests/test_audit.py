@@ -693,16 +693,10 @@ def test_reference_build_gives_no_error(reference_build):
 
 
 # The pulldown_length sample is characterised again at typ, which moves the
-# shared V-I rows and waveform times of every column, and the max rising
-# edge into the 50 ohm line then plays 5.2% slower on the re-sampled tables
-RESAMPLED = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the faulted typ column re-selects the rows and times that all columns share, "
-    "and the max rising t2080 into the 50 ohm line then moves 5.2% (limit 5%) "
-    "although the max data are the clean build's"))
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=RESAMPLED)
-                                  if name == "pulldown_length" else name for name in FAULTS])
+# shared V-I rows and waveform times of every column. With waveform tables
+# thinned to 0.5% of the swing that moved the max rising t2080 into the 50
+# ohm line by 5.2%, and at 0.1% the untouched columns stay within the limits.
+@pytest.mark.parametrize("name", list(FAULTS))
 def test_fault_names_its_keyword_and_column(name, reference_build, faulted):
     keyword, columns, words, alone = FAULTS[name]
     found = audit.audit_files(faulted(name), reference_build)

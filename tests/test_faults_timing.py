@@ -51,19 +51,24 @@ def test_patch_applies(name, tmp_path):
     assert "FAILED" not in result.stdout and "offset" not in result.stdout
 
 
-@pytest.mark.xfail(strict=True, reason=(
+CCOMP_ENTRY_MISS = pytest.mark.xfail(strict=True, reason=(
     "the fault's signoff entry needs spec:t50_error_pct, which is not installed "
     "because the playback misses the timing rows at every corner (design:timing_bench); "
     "tests/test_audit.py catches the fault with the audit"))
-@pytest.mark.parametrize("name", FAULTS)
-def test_fault_entry(name):
+
+
+@pytest.mark.parametrize("name, row", [
+    ("rise_fall_exchanged", "spec:fixture_replay_error_pct"),
+    pytest.param("ccomp_1000", "spec:t50_error_pct", marks=CCOMP_ENTRY_MISS),
+])
+def test_fault_entry(name, row):
     config = tomllib.loads((ROOT / "signoff" / "gpio.toml").read_text())
     entries = [entry for entry in config.get("fault", []) if entry.get("name") == name]
     assert len(entries) == 1
     entry = entries[0]
     assert entry["patch"] == f"tests/faults/{name}.patch"
     assert entry["build"] == "python3 -m handoffaudit build --columns="
-    assert entry["fails"] == "spec:t50_error_pct"
+    assert entry["fails"] == row
 
 
 # -----------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from ecdtools import ibis as peer
 
-from handoffaudit.characterise import build, decks, study, vi
+from handoffaudit.characterise import build, decks, study, vi, vt
 from handoffaudit.ibis import read, read_file, write
 from handoffaudit.ibis.model import COLUMNS
 from handoffaudit.kit import corners
@@ -108,6 +108,22 @@ def test_peer_parser_reads_same_numbers():
     c_comp = theirs.c_comp
     assert [float(c_comp.typical), float(c_comp.minimum), float(c_comp.maximum)] == \
         list(model.c_comp.values())
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_waveform_tables_keep_their_runs_crossings(column):
+    model = built_model()
+    raw = build.load_waves(column, ROOT / "build")
+    tables = model.rising_waveforms + model.falling_waveforms
+    assert len(tables) == len(decks.EDGES)
+    for wave, (name, edge, fixture) in zip(tables, sorted(
+            decks.EDGES, key=lambda entry: entry[1] != "rising")):
+        assert wave.v_fixture == pytest.approx(0.0 if fixture == "gnd" else
+                                               corners.load("typ").vcc)
+        voltage = [value for value in wave.column(column)]
+        errors = vt.check_crossings(wave.time, voltage, *vt.aligned_run(*raw[name]),
+                                    what=f"{column} {name}")
+        assert max(abs(error) for error in errors) <= vt.CROSSING_BOUND
 
 
 # -----------------------------------------------------------------------------

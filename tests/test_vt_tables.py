@@ -275,10 +275,15 @@ def waves(order):
             for column in order}
 
 
+def runs(order):
+    return {column: vt.aligned_run(POINTS[column], exponential(POINTS[column], *EDGE[column]))
+            for column in order}
+
+
 @pytest.mark.parametrize("order", [("typ", "min", "max"), ("max", "min", "typ")])
 def test_build_waveform(order):
     columns = waves(order)
-    axis, table = vt.build_waveform(columns)
+    axis, table = vt.build_waveform(columns, runs(order))
     ends = {column: time[-1] for column, (time, _) in columns.items()}
     longest = max(ends.values())
     union = np.unique(np.concatenate([time for time, _ in columns.values()]))
@@ -336,7 +341,127 @@ def test_build_waveform_point_limit(count, ok):
     # every sample is a 4% kink, so every sample is kept
     wave = {"typ": zigzag(count)}
     if ok:
-        assert len(vt.build_waveform(wave)[0]) == count
+        assert len(vt.build_waveform(wave, wave)[0]) == count
     else:
         with pytest.raises(TableError, match="rows are needed"):
-            vt.build_waveform(wave)
+            vt.build_waveform(wave, wave)
+
+
+# -----------------------------------------------------------------------------
+# Crossings kept by the table
+# -----------------------------------------------------------------------------
+
+# Raw run: 0 to 1 V linear over 1 ns, flat to 2 ns; 20 to 80% time 0.6 ns
+RUN = (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 1.0, 1.0]))
+SPAN = 0.6e-9
+
+
+def shifted_middle(shift):
+    """The raw run with its 50% point moved by shift and straight lines between."""
+    return (np.array([0.0, 0.5e-9 + shift, 1e-9, 2e-9]), np.array([0.0, 0.5, 1.0, 1.0]))
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("factor, passes", [(0.9999, True), (1.0001, False)])
+def test_crossing_bound_just_past(sense, factor, passes):
+    shift = sense * factor * vt.CROSSING_BOUND * SPAN
+    table = shifted_middle(shift)
+    errors = vt.crossing_errors(*table, *RUN)
+    assert errors[1] == pytest.approx(shift / SPAN, rel=1e-9)
+    assert abs(errors[0]) < abs(errors[1]) and abs(errors[2]) < abs(errors[1])
+    if passes:
+        vt.check_crossings(*table, *RUN)
+    else:
+        with pytest.raises(WaveError, match="50% crossing"):
+            vt.check_crossings(*table, *RUN)
+
+
+def test_crossing_errors_by_hand():
+    # a falling run: 2 V to 0.5 V over 3 ns; the table's 20% point is 30 ps late
+    run = (np.array([0.0, 3e-9, 4e-9]), np.array([2.0, 0.5, 0.5]))
+    table = (np.array([0.0, 0.63e-9, 3e-9, 4e-9]), np.array([2.0, 1.7, 0.5, 0.5]))
+    errors = vt.crossing_errors(*table, *run)
+    assert errors[0] == pytest.approx(0.03e-9 / 1.8e-9, rel=1e-9)
+
+    # 80% level 0.8 V: run at 2.4 ns, table 0.63 + 0.9 / 1.2 * 2.37 = 2.4075 ns
+    assert errors[2] == pytest.approx(0.0075e-9 / 1.8e-9, rel=1e-9)
+
+
+def test_levels_come_from_the_run():
+    # the run creeps 1% of its swing after the table's cut, which moves the
+    # table's own 80% level by about 1% of the swing
+    time = np.linspace(0.0, 20e-9, 2001)
+    voltage = 1.0 - np.exp(-time / 1e-9) + 0.01 * time / 20e-9
+    cut = time <= 8e-9
+    errors = vt.crossing_errors(time[cut], voltage[cut], time, voltage)
+    assert np.max(np.abs(errors)) < 1e-12
+    own = vt.run_crossings(time[cut], voltage[cut])[1]
+    raw = vt.run_crossings(time, voltage)[1]
+    assert abs(own[2] - raw[2]) / (raw[2] - raw[0]) > vt.CROSSING_BOUND
+
+
+@pytest.mark.parametrize("order", [("typ", "min", "max"), ("max", "min", "typ")])
+def test_build_waveform_keeps_crossings(order):
+    columns = waves(order)
+    full = runs(order)
+
+    # the 0.5% voltage bound alone misses the crossing bound on these edges
+    axis = np.unique(np.round(np.concatenate([time for time, _ in columns.values()]), 13))
+    dense = {column: np.interp(axis, *columns[column]) for column in order}
+    allowed = [vt.POINT_FRACTION * abs(voltage[-1] - voltage[0])
+               for _, voltage in columns.values()]
+    loose = vi.select_rows(axis, list(dense.values()), vt.MAX_POINTS, allowed)
+    worst = max(max(abs(error) for error in vt.crossing_errors(axis[loose], dense[column][loose],
+                                                               *full[column]))
+                for column in order)
+    assert worst > vt.CROSSING_BOUND
+
+    table_axis, table = vt.build_waveform(columns, full)
+    for column in order:
+        errors = vt.check_crossings(table_axis, table[column], *full[column])
+        assert max(abs(error) for error in errors) <= vt.CROSSING_BOUND
+    assert len(loose) < len(table_axis) <= len(loose) + 6 * len(order)
+
+
+@pytest.mark.parametrize("bad, message", [
+    ({"runs": {"typ": None}}, "runs of"),
+    ({"flat": True}, "no edge"),
+])
+def test_build_waveform_bad_runs_fail(bad, message):
+    columns = waves(("typ", "min", "max"))
+    full = runs(("typ", "min", "max"))
+    if "runs" in bad:
+        full = {"typ": full["typ"]}
+    if "flat" in bad:
+        time, _ = full["min"]
+        full["min"] = (time, np.full(len(time), 0.3))
+    with pytest.raises(WaveError, match=message):
+        vt.build_waveform(columns, full)
+
+
+@pytest.mark.parametrize("run, message", [
+    ((np.array([0.0]), np.array([0.0])), "two or more"),
+    ((np.array([0.0, 1e-9]), np.array([0.0, np.nan])), "finite"),
+    ((np.array([0.0, 1e-9]), np.array([0.0, 1e-3])), "no edge"),
+])
+def test_run_crossings_garbled(run, message):
+    with pytest.raises(WaveError, match=message):
+        vt.run_crossings(*run)
+
+
+@pytest.mark.parametrize("table, message", [
+    ((np.array([0.0, 2e-9]), np.array([0.9, 1.0])), "starts past"),
+    ((np.array([0.0, 2e-9]), np.array([0.0, 0.7])), "never reaches"),
+])
+def test_table_without_a_crossing_fails(table, message):
+    with pytest.raises(WaveError, match=message):
+        vt.crossing_errors(*table, *RUN)
+
+
+def test_select_rows_keeps_rows():
+    axis = np.arange(10.0)
+    line = [2.0 * axis]
+    assert vi.select_rows(axis, line, allowed=[0.1]) == [0, 9]
+    assert vi.select_rows(axis, line, allowed=[0.1], keep=[4, 5, 4]) == [0, 4, 5, 9]
+    with pytest.raises(TableError, match="outside"):
+        vi.select_rows(axis, line, allowed=[0.1], keep=[10])

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from handoffaudit.kit import wiring
-from handoffaudit.kit.extract import capacitance
+from handoffaudit.kit.common import capacitance
 from handoffaudit.kit.wiring import WIRING_RATIO, WiringError
 
 ROOT = Path(__file__).resolve().parents[1]

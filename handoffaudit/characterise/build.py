@@ -215,8 +215,12 @@ def waveforms(corners, raw):
     """Rising and falling waveform tables, one per fixture."""
     rising, falling = [], []
     for name, edge, fixture in decks.EDGES:
-        axis, columns = vt.build_waveform({column: vt.aligned(*raw[column][name])
-                                           for column in COLUMNS})
+        try:
+            axis, columns = vt.build_waveform(
+                {column: vt.aligned(*raw[column][name]) for column in COLUMNS},
+                {column: vt.aligned_run(*raw[column][name]) for column in COLUMNS})
+        except vt.WaveError as error:
+            raise BuildError(f"{name}: {error}") from error
         levels = {column: decks.fixture_voltage(corners[column], fixture)
                   for column in COLUMNS}
         wave = Waveform(

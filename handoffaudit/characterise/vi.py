@@ -162,23 +162,29 @@ def interval_fits(axis, columns, first, last, allowed=None):
     return True
 
 
-def select_rows(axis, columns, max_rows=MAX_ROWS, allowed=None):
+def select_rows(axis, columns, max_rows=MAX_ROWS, allowed=None, keep=()):
     """Indices of the fewest rows, taken greedily, that keep every column fit.
 
     axis is the dense candidate axis and columns the dense values of each
     column on it. allowed gives each column's absolute limit, and without it
-    the V-I tolerance applies. The first and last candidates are always kept.
+    the V-I tolerance applies. The first and last candidates and every index
+    in keep are always kept, and no interval reaches past a kept index.
     """
     axis = np.asarray(axis, float)
     columns = [np.asarray(values, float) for values in columns]
     if len(axis) < 2 or np.any(np.diff(axis) <= 0):
         raise TableError("candidate axis must rise strictly with two or more points")
+    kept = sorted(set(int(index) for index in keep))
+    if kept and (kept[0] < 0 or kept[-1] >= len(axis)):
+        raise TableError(f"kept rows {kept[0]} to {kept[-1]} lie outside the "
+                         f"{len(axis)} candidates")
+    kept = np.array(kept + [len(axis) - 1])
     chosen = [0]
     while chosen[-1] < len(axis) - 1:
         start = chosen[-1]
+        limit = int(kept[np.searchsorted(kept, start, side="right")])
         reach = start + 1
-        while reach + 1 < len(axis) and interval_fits(axis, columns, start, reach + 1,
-                                                      allowed):
+        while reach + 1 <= limit and interval_fits(axis, columns, start, reach + 1, allowed):
             reach += 1
         chosen.append(reach)
     if len(chosen) > max_rows:

@@ -11,12 +11,21 @@ from handoffaudit.characterise.vi import TableError, read_numbers, select_rows
 SETTLE_FRACTION = 1e-3
 SETTLE_SAMPLES = 20
 
-# Table points: at most 1000, within 0.5% of the swing of the raw waveform
+# Table points: at most 1000, within 0.1% of the swing of the raw waveform.
+# The model played into its own fixtures departed from its runs by 1.02 to
+# 1.45% of the swing with tables at 0.5%, because the switching coefficients
+# are linear in time between rows while the V-I tables are not, and by 0.27
+# to 0.41% at 0.1%.
 MAX_POINTS = 1000
-POINT_FRACTION = 5e-3
+POINT_FRACTION = 1e-3
 
 # Least swing that counts as an edge
 MIN_SWING = 0.05
+
+# Crossings that each table keeps: levels as fractions of its raw run's
+# swing, and the bound as a fraction of the raw run's 20 to 80% time
+CROSSING_FRACTIONS = (0.2, 0.5, 0.8)
+CROSSING_BOUND = 2e-3
 
 class WaveError(TableError):
     pass
@@ -77,29 +86,121 @@ def ramp_slope(time, voltage):
     return 0.6 * swing, dt
 
 
-def aligned(time, voltage):
-    """Samples from table time 0, the OUT edge's 50% point, to the settled end."""
+def aligned_run(time, voltage):
+    """The whole run on table time, which starts at the OUT edge's 50% point."""
     time = np.asarray(time, float) - decks.EDGE_MIDDLE
     voltage = np.asarray(voltage, float)
-    end = settle_end(voltage)
-    keep = (time > 0) & (np.arange(len(time)) <= end)
+    after = time > 0
     start = np.interp(0.0, time, voltage)
-    return np.concatenate([[0.0], time[keep]]), np.concatenate([[start], voltage[keep]])
+    return np.concatenate([[0.0], time[after]]), np.concatenate([[start], voltage[after]])
 
 
-def build_waveform(waves):
+def aligned(time, voltage):
+    """Samples from table time 0, the OUT edge's 50% point, to the settled end."""
+    end = settle_end(np.asarray(voltage, float))
+    time = np.asarray(time, float)
+    run_time, run_voltage = aligned_run(time[:end + 1], np.asarray(voltage, float)[:end + 1])
+    return run_time, run_voltage
+
+
+# -----------------------------------------------------------------------------
+# Crossings
+# -----------------------------------------------------------------------------
+
+def run_crossings(time, voltage):
+    """Levels and first crossing times of a raw run at CROSSING_FRACTIONS.
+
+    The levels come from the run's own first and last values, never from a
+    table cut before the run ends.
+    """
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    if len(time) < 2 or time.shape != voltage.shape or not np.all(np.isfinite(voltage)):
+        raise WaveError("raw run must hold two or more finite samples")
+    swing = abs(voltage[-1] - voltage[0])
+    if swing < MIN_SWING:
+        raise WaveError(f"swing of {swing:.3g} V is no edge")
+    levels = [voltage[0] + fraction * (voltage[-1] - voltage[0])
+              for fraction in CROSSING_FRACTIONS]
+    sense = np.sign(voltage[-1] - voltage[0])
+    return levels, [level_crossing(time, voltage, level, sense) for level in levels]
+
+
+def level_crossing(time, voltage, level, sense):
+    """First time the waveform reaches the level in the given sense."""
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    past = np.flatnonzero(sense * (voltage - level) >= 0)
+    if past.size == 0:
+        raise WaveError(f"the waveform never reaches {level:.6g} V")
+    index = past[0]
+    if index == 0:
+        raise WaveError(f"the waveform starts past {level:.6g} V")
+    before, after = voltage[index - 1], voltage[index]
+    return time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
+
+
+def crossing_errors(table_time, table_voltage, run_time, run_voltage):
+    """Each crossing of a table less its raw run's, over the run's 20 to 80% time."""
+    levels, times = run_crossings(run_time, run_voltage)
+    span = times[-1] - times[0]
+    if not span > 0:
+        raise WaveError("raw run's 20 to 80% time is not positive")
+    sense = np.sign(run_voltage[-1] - run_voltage[0])
+    return [(level_crossing(table_time, table_voltage, level, sense) - raw) / span
+            for level, raw in zip(levels, times)]
+
+
+def check_crossings(table_time, table_voltage, run_time, run_voltage, what="table"):
+    errors = crossing_errors(table_time, table_voltage, run_time, run_voltage)
+    for fraction, error in zip(CROSSING_FRACTIONS, errors):
+        if abs(error) > CROSSING_BOUND:
+            raise WaveError(
+                f"{what}: the {fraction:.0%} crossing lies {100 * error:+.3f}% of the raw "
+                f"run's 20 to 80% time from the run's (limit {100 * CROSSING_BOUND:g}%)")
+    return errors
+
+
+def crossing_rows(axis, voltage, run_time, run_voltage):
+    """Candidate rows on each side of every crossing of a dense column."""
+    levels, _ = run_crossings(run_time, run_voltage)
+    sense = np.sign(run_voltage[-1] - run_voltage[0])
+    rows = []
+    for level in levels:
+        past = np.flatnonzero(sense * (np.asarray(voltage) - level) >= 0)
+        if past.size == 0 or past[0] == 0:
+            raise WaveError(f"table column never crosses {level:.6g} V after its start")
+        rows += [int(past[0]) - 1, int(past[0])]
+    return rows
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def build_waveform(waves, runs):
     """Shared time axis and one voltage list per column, at most MAX_POINTS.
 
-    waves maps each column to (time, voltage) already aligned. The axis is
-    the union of the columns' own time points, rounded to 0.1 ps so that no
-    two rows can print alike, and a column that settles early holds its
-    last value to the end of the longest.
+    waves maps each column to (time, voltage) already aligned and cut where
+    it settles, and runs to the whole aligned run. The axis is the union of
+    the columns' own time points, rounded to 0.1 ps so that no two rows can
+    print alike, and a column that settles early holds its last value to the
+    end of the longest. The rows on each side of every crossing are kept, so
+    each column's 20, 50 and 80% times follow its run's.
     """
+    if set(runs) != set(waves):
+        raise WaveError(f"runs of {sorted(runs)} for waveforms of {sorted(waves)}")
     axis = np.unique(np.round(np.concatenate([wave[0] for wave in waves.values()]), 13))
     dense = {}
     allowed = []
+    keep = []
     for column, (time, voltage) in waves.items():
         dense[column] = np.interp(axis, time, voltage)
         allowed.append(POINT_FRACTION * abs(voltage[-1] - voltage[0]))
-    rows = select_rows(axis, list(dense.values()), max_rows=MAX_POINTS, allowed=allowed)
-    return axis[rows], {column: values[rows] for column, values in dense.items()}
+        keep += crossing_rows(axis, dense[column], *runs[column])
+    rows = select_rows(axis, list(dense.values()), max_rows=MAX_POINTS, allowed=allowed,
+                       keep=keep)
+    table = {column: values[rows] for column, values in dense.items()}
+    for column, values in table.items():
+        check_crossings(axis[rows], values, *runs[column], what=f"{column} column")
+    return axis[rows], table

@@ -4,15 +4,14 @@
 
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from handoffaudit.kit.netlist import (CELL, ESD_MODEL, ESD_SIZE, ESD_STANDIN, NetlistError,
-                                      kit_root, logical_lines)
+from handoffaudit.kit import wiring
+from handoffaudit.kit.common import KIT_GDS, ExtractionError, capacitance, kit_file, tool
+from handoffaudit.kit.netlist import CELL, ESD_MODEL, ESD_SIZE, ESD_STANDIN, logical_lines
 
-KIT_GDS = "libs.ref/sky130_fd_io/gds/sky130_fd_io.gds"
 KIT_LEF = "libs.ref/sky130_fd_io/lef/sky130_fd_io.lef"
 MAGIC_RC = "libs.tech/magic/sky130A.magicrc"
 NETGEN_SETUP = "libs.tech/netgen/sky130A_setup.tcl"
@@ -41,24 +40,6 @@ LEAST_WIDTH = {
     "sky130_fd_pr__res_generic_m4": 0.30,
     "sky130_fd_pr__res_generic_m5": 1.60,
 }
-
-
-class ExtractionError(NetlistError):
-    pass
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise ExtractionError(f"{name} is not on PATH")
-    return path
-
-
-def kit_file(relative):
-    path = kit_root() / relative
-    if not path.is_file():
-        raise ExtractionError(f"kit file not found: {path}")
-    return path
 
 
 # -----------------------------------------------------------------------------
@@ -324,17 +305,6 @@ def lvs_netlist(body, ports, cell=CELL):
     """The body without capacitors, for LVS."""
     kept = [line for line in body if line[:1] not in "Cc"]
     return "\n".join(wrap([".subckt", cell] + list(ports)) + kept + [f".ends {cell}", ""])
-
-
-CAPACITANCE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpa]?)$")
-CAPACITANCE_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "": 1.0}
-
-
-def capacitance(word):
-    match = CAPACITANCE.match(word)
-    if not match:
-        raise ExtractionError(f"unparsed capacitance {word!r}")
-    return float(match.group(1)) * CAPACITANCE_SCALE[match.group(2)]
 
 
 def order_capacitors(body, edits):
@@ -738,8 +708,6 @@ def build(plain, output=EXTRACTED, folder=MAGIC_FOLDER, rerun_magic=False):
     body, edits = devices(magic.netlist.read_text(), magic.ext.read_text(), plain_ports)
     lvs = run_lvs(lvs_netlist(body, plain_ports), plain_text, Path(folder) / "lvs",
                   substitutions=edits.esd)
-
-    from handoffaudit.kit import wiring
 
     text = finish(body, plain_ports, edits)
     check_port_order(text, plain_ports)

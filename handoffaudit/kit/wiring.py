@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from handoffaudit.kit.extract import KIT_GDS, ExtractionError, capacitance, kit_file
+from handoffaudit.kit.common import KIT_GDS, ExtractionError, capacitance, kit_file
 from handoffaudit.kit.netlist import CELL, logical_lines
 
 KIT_TECH = "libs.tech/magic/sky130A.tech"
