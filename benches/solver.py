@@ -15,8 +15,9 @@ import numpy as np
 
 from benches.timing import (BenchError, failures, pad_model, playback_stop,
                             require_environment)
-from handoffaudit.characterise import decks, runner, timing
+from handoffaudit.characterise import decks, timing
 from handoffaudit.kit import corners as kit_corners
+from handoffaudit.spice import runner
 
 REPORT = Path("build") / "report"
 PLAY_FILE = "play.txt"

@@ -9,10 +9,11 @@ import sys
 from pathlib import Path
 
 from handoffaudit import report
-from handoffaudit.characterise import runner, timing
+from handoffaudit.characterise import timing
 from handoffaudit.characterise.build import IBIS_PATH, MODEL_NAME
 from handoffaudit.ibis import IbisError, read_file
 from handoffaudit.kit import corners as kit_corners
+from handoffaudit.spice import runner
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 

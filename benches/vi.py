@@ -11,10 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from handoffaudit import report
-from handoffaudit.characterise import decks, runner, vi
+from handoffaudit.characterise import decks, vi
 from handoffaudit.characterise.build import IBIS_PATH, MODEL_NAME
 from handoffaudit.ibis import read_file
 from handoffaudit.kit import corners as kit_corners
+from handoffaudit.spice import runner
+from handoffaudit.spice.output import read_numbers
 
 FLOOR = 5e-3
 GRID = 2.5e-3
@@ -120,7 +122,7 @@ def point_deck(corner, header, pins_by_state):
 
 def read_points(path, pins):
     """Currents at the pins, in their order, from an appended sweep file."""
-    data = vi.read_numbers(path, 2, error=BenchError, least=1)
+    data = read_numbers(path, 2, error=BenchError, least=1)
     voltage = data[:, 0]
     currents = []
     for volts in np.asarray(pins, float):

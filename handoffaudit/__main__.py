@@ -43,8 +43,9 @@ def command_netlist(arguments):
 
 
 def command_build(arguments):
-    from handoffaudit.characterise import build, runner
+    from handoffaudit.characterise import build
     from handoffaudit.ibis import writer
+    from handoffaudit.spice import runner
     columns = column_list(arguments.columns)
     try:
         if columns:
@@ -81,8 +82,9 @@ def command_check(arguments):
 
 
 def command_study(arguments):
-    from handoffaudit.characterise import runner, study
+    from handoffaudit.characterise import study
     from handoffaudit.kit import liberty
+    from handoffaudit.spice import runner
     columns = column_list(arguments.columns, empty=False)
     try:
         study.run_study(Path(arguments.netlist), arguments.label, columns, jobs=arguments.jobs)
@@ -91,8 +93,9 @@ def command_study(arguments):
 
 
 def command_netcheck(arguments):
-    from handoffaudit.characterise import netcheck, runner, study
+    from handoffaudit.characterise import netcheck, study
     from handoffaudit.kit import corners, junction, liberty, netlist
+    from handoffaudit.spice import runner
     columns = column_list(arguments.columns, empty=False)
     try:
         _, failures = netcheck.run_netcheck(Path(arguments.netlist), columns,

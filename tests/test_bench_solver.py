@@ -12,9 +12,10 @@ import pytest
 
 from benches import solver as bench
 from benches.timing import BenchError
-from handoffaudit.characterise import runner, timing
+from handoffaudit.characterise import timing
 from handoffaudit.characterise.timing import TimingError
 from handoffaudit.kit.corners import Corner
+from handoffaudit.spice import runner
 
 NS = 1e-9
 PS = 1e-12

@@ -14,10 +14,11 @@ import numpy as np
 import pytest
 
 from benches import timing as bench
-from handoffaudit.characterise import decks, runner, timing
+from handoffaudit.characterise import decks, timing
 from handoffaudit.characterise.timing import Row, TimingError
 from handoffaudit.ibis.model import Corners, Model, ViTable, Waveform
 from handoffaudit.kit.corners import Corner
+from handoffaudit.spice import runner
 
 CORNER = Corner("typ", "nokit", "tt", 25.0, 1.8, 1.8, 3.3, 3.3, 3.3, 3.3)
 NS = 1e-9

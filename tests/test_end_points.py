@@ -11,8 +11,8 @@ import pytest
 from handoffaudit.audit import endpoints, findings
 from handoffaudit.audit.endpoints import EndPointError
 from handoffaudit.audit.findings import Finding
-from handoffaudit.characterise import vi
 from handoffaudit.ibis.model import COLUMNS, Corners, Model, ViTable, Waveform
+from handoffaudit.ibis.table import interpolate
 
 R_FIXTURE = 50.0
 
@@ -90,7 +90,7 @@ def model(**changes):
     (8.0,   0.06 - 5.1 * 0.03 / 3.7),     # past the last row
 ])
 def test_table_current_past_both_ends(at, expected):
-    assert vi.interpolate(AXIS, [-0.2, 0.0, 0.04, 0.06, 0.03], at) == \
+    assert interpolate(AXIS, [-0.2, 0.0, 0.04, 0.06, 0.03], at) == \
         pytest.approx(expected, abs=1e-12)
 
 

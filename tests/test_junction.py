@@ -7,9 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from handoffaudit.characterise import decks, runner, vi
+from handoffaudit.characterise import decks
 from handoffaudit.kit import corners, junction
 from handoffaudit.kit.junction import JunctionError
+from handoffaudit.spice import runner
+from handoffaudit.spice.output import read_numbers
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "tests" / "cases" / "sky130_fd_io__top_gpiov2_extracted.spice"
@@ -388,7 +390,7 @@ def test_formula_against_ngspice(typ, kit_typ):
     run = runner.Run("junction/single", RUNS / "single", deck, ["charges.txt"],
                      files={".spiceinit": decks.SPICEINIT})
     paths, _ = runner.execute(run, cache_dir=CACHE)
-    data = vi.read_numbers(paths["charges.txt"], 5, error=AssertionError)
+    data = read_numbers(paths["charges.txt"], 5, error=AssertionError)
     nmos_full, nmos_zeroed, pmos_full, pmos_zeroed = data[-1, 1:]
     assert data[-1, 0] == pytest.approx(20e-9, rel=1e-9)
 

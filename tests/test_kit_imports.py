@@ -12,7 +12,7 @@ KIT = ROOT / "handoffaudit" / "kit"
 PACKAGE = "handoffaudit.kit"
 
 
-def kit_sources(folder=KIT, package=PACKAGE):
+def package_sources(folder=KIT, package=PACKAGE):
     paths = sorted(Path(folder).glob("*.py"))
     if not paths:
         raise FileNotFoundError(f"no modules in {folder}")
@@ -53,16 +53,16 @@ def mutual_imports(sources, package=PACKAGE):
 # -----------------------------------------------------------------------------
 
 def test_kit_modules_are_read():
-    sources = kit_sources()
+    sources = package_sources()
     assert {f"{PACKAGE}.extract", f"{PACKAGE}.wiring", f"{PACKAGE}.common"} <= set(sources)
 
 
 def test_no_two_kit_modules_import_each_other():
-    assert mutual_imports(kit_sources()) == []
+    assert mutual_imports(package_sources()) == []
 
 
 def test_extract_and_wiring_share_common():
-    sources = kit_sources()
+    sources = package_sources()
     modules = set(sources)
     extract = imported_modules(f"{PACKAGE}.extract", sources[f"{PACKAGE}.extract"], modules)
     wiring = imported_modules(f"{PACKAGE}.wiring", sources[f"{PACKAGE}.wiring"], modules)
@@ -111,4 +111,4 @@ def test_garbled_module_fails():
 
 def test_missing_package_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        kit_sources(tmp_path / "nokit")
+        package_sources(tmp_path / "nokit")

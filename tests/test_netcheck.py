@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from handoffaudit.characterise import build, decks, netcheck, runner, study
+from handoffaudit.characterise import build, decks, netcheck, study
 from handoffaudit.characterise.netcheck import NetcheckError
 from handoffaudit.kit import corners, extract, junction, liberty
 from handoffaudit.kit.liberty import LibertyError
+from handoffaudit.spice import runner
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "tests" / "cases" / "sky130_fd_io__top_gpiov2_extracted.spice"

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from handoffaudit.characterise import build, decks, runner
+from handoffaudit.characterise import build, decks
 from handoffaudit.characterise.build import BuildError
-from handoffaudit.characterise.runner import Run, RunError
+from handoffaudit.spice import runner
+from handoffaudit.spice.runner import Run, RunError
 
 DECK = "* vi_low\n.dc VPAD 0 1 0.05\n.end\n"
 HEADER = '.lib "sky130.lib.spice" tt'
@@ -47,6 +48,25 @@ def test_key_stable():
 ])
 def test_key_changes(changes):
     assert make_run(**changes).key() != make_run().key()
+
+
+# Keys of these runs as computed before the run pool moved to handoffaudit.spice.
+# A change here voids every entry of build/cache.
+FIXED_KEYS = {
+    "run":         "f029cd838d2fcd61c5093f19178e8f49c89b2c92d5b65379f1844218a5c7d603",
+    "placeholder": "dd34da63a564a743c43438c7d29bc2ee3c7eefc6d2bacc6e99a85b88edec8a30",
+    "cache_key":   "32458170309c4148d4bf381abbaa91361e0762b54fc453bf81b55ab8075d13e7",
+}
+
+
+def test_key_is_unchanged():
+    deck = '* deck\n.include "/a/build/netlist.spice"\n.end\n'
+    placeholder = Run("r", Path("."), deck, [], ["M1 d g s b n"], {},
+                      {"/a/build/netlist.spice": "NETLIST"})
+    assert make_run().key() == FIXED_KEYS["run"]
+    assert placeholder.key() == FIXED_KEYS["placeholder"]
+    assert runner.cache_key(DECK, HEADER, NETLIST) == FIXED_KEYS["cache_key"]
+    assert make_run(deck=DECK + " ").key() != FIXED_KEYS["run"]
 
 
 def test_cache_key():

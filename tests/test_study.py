@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from handoffaudit.characterise import decks, runner, study
+from handoffaudit.characterise import decks, study
 from handoffaudit.characterise.study import StudyError
 from handoffaudit.kit import corners, liberty
+from handoffaudit.spice import runner
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

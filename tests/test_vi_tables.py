@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from handoffaudit.characterise import decks, vi
-from handoffaudit.characterise.vi import TableError
+from handoffaudit.ibis.table import interpolate
+from handoffaudit.spice.output import TableError, read_wrdata
 
 VCC = {"typ": 3.3, "min": 3.0, "max": 5.5}
 
@@ -67,17 +68,17 @@ Y = [2.0, -1.0, 5.0, 13.0]
     (-1.0,  5.0),
 ])
 def test_interpolate(at, expected):
-    assert vi.interpolate(X, Y, at) == pytest.approx(expected, abs=1e-12)
+    assert interpolate(X, Y, at) == pytest.approx(expected, abs=1e-12)
 
 
 def test_interpolate_array_and_sweep():
-    assert vi.interpolate(X, Y, [0.25, 3.5]) == pytest.approx([1.25, 9.0])
+    assert interpolate(X, Y, [0.25, 3.5]) == pytest.approx([1.25, 9.0])
     assert vi.Sweep(np.array(X), np.array(Y)).at(2.0) == pytest.approx(2.0)
 
 
 def test_interpolate_needs_two_points():
     with pytest.raises(TableError):
-        vi.interpolate([1.0], [2.0], 1.5)
+        interpolate([1.0], [2.0], 1.5)
 
 
 # -----------------------------------------------------------------------------
@@ -164,7 +165,7 @@ def test_build_table_knee(table):
         own = own[(own >= vi.TABLE_LOW) & (own <= vi.TABLE_HIGH)]
         for points in (middle, own):
             exact = current(vi.table_to_pin(table, points, VCC[column]), column)
-            line = vi.interpolate(axis, values[column], points)
+            line = interpolate(axis, values[column], points)
             assert np.all(np.abs(line - exact) <= limit(exact))
 
 
@@ -254,7 +255,7 @@ def test_build_table_coverage(table, column, low, high, fails):
 def test_read_wrdata(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text("v-sweep -i(vpad)\n 0.0e+00  1.5e-03 \n\n 5.0e-02  2.5e-03 \n")
-    voltage, current = vi.read_wrdata(path)
+    voltage, current = read_wrdata(path)
     assert list(voltage) == [0.0, 0.05]
     assert list(current) == [1.5e-3, 2.5e-3]
 
@@ -272,7 +273,7 @@ def test_read_wrdata_bad(tmp_path, text):
     if text is not None:
         path.write_text(text)
     with pytest.raises(TableError):
-        vi.read_wrdata(path)
+        read_wrdata(path)
 
 
 def test_merge_sorts_and_drops_equal_voltage():

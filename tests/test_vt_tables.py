@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from handoffaudit.characterise import decks, vi, vt
-from handoffaudit.characterise.vi import TableError
 from handoffaudit.characterise.vt import WaveError
+from handoffaudit.spice.output import TableError
 
 # Dense test grid, far finer than decks.VT_STEP
 STEP = 10e-12

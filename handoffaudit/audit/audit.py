@@ -12,9 +12,9 @@ import numpy as np
 
 from handoffaudit.audit.findings import Finding
 from handoffaudit.characterise import timing
-from handoffaudit.characterise.vi import interpolate
 from handoffaudit.ibis import IbisError, IbisFile, read_file
 from handoffaudit.ibis.model import COLUMNS
+from handoffaudit.ibis.table import interpolate
 from handoffaudit.solver import PadModel, SolverError, play
 from handoffaudit.solver.pad import RAMP_SHARE
 from handoffaudit.solver.simulate import STEP

@@ -5,8 +5,8 @@
 import numpy as np
 
 from handoffaudit.audit.findings import Finding
-from handoffaudit.characterise.vi import interpolate
 from handoffaudit.ibis.model import COLUMNS
+from handoffaudit.ibis.table import interpolate
 
 RULE = "end points"
 LIMIT_PCT = 2.0

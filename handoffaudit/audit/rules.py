@@ -7,7 +7,6 @@ import math
 from handoffaudit.audit import endpoints
 from handoffaudit.audit.findings import Finding
 from handoffaudit.characterise import vt
-from handoffaudit.characterise.vi import TableError
 from handoffaudit.ibis import read_file
 from handoffaudit.ibis.figures import (RO_WINDOW, FigureError, current_at,
                                        effective_ranges, inductance_capacitance,
@@ -15,6 +14,7 @@ from handoffaudit.ibis.figures import (RO_WINDOW, FigureError, current_at,
                                        ramp_time, series_resistor)
 from handoffaudit.ibis.model import COLUMNS, Corners, ViTable
 from handoffaudit.ibis.units import NumberFormatError, format_number, parse_option_corners
+from handoffaudit.spice.output import TableError
 
 NAN = float("nan")
 DEFAULT_Z0 = 50.0

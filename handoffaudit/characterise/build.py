@@ -12,12 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from handoffaudit import pending
-from handoffaudit.characterise import decks, runner, vi, vt
+from handoffaudit.characterise import decks, vi, vt
 from handoffaudit.ibis.model import (COLUMNS, Component, Corners, IbisFile,
                                      Model, Package, Pin, Ramp, Slope, ViTable,
                                      Waveform)
 from handoffaudit.kit import corners as kit_corners
 from handoffaudit.kit.netlist import CELL
+from handoffaudit.spice import runner
+from handoffaudit.spice.output import read_wrdata
 
 BUILD = Path("build")
 NETLIST = BUILD / "netlist" / f"{CELL}_extracted.spice"
@@ -109,7 +111,7 @@ def write_raw(corner, outputs, build=BUILD):
     paths = outputs["dc"]
     points = 0
     for state in decks.STATES:
-        segments = [vi.read_wrdata(paths[f"vi_{state}_{name}.txt"])
+        segments = [read_wrdata(paths[f"vi_{state}_{name}.txt"])
                     for name, *_ in decks.sweep_segments(corner.vcc)]
         sweep = vi.merge(segments)
         write_csv(folder / f"vi_{state}.csv", ("pin_v", "current_a"),

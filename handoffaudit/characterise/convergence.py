@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from handoffaudit.characterise import build, decks, runner, vt
+from handoffaudit.characterise import build, decks, vt
 from handoffaudit.ibis.model import COLUMNS
 from handoffaudit.kit import corners as kit_corners
+from handoffaudit.spice import runner
 
 # Limits of the rule, percent
 WAVE_LIMIT_PCT = 0.5

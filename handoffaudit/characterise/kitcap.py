@@ -10,12 +10,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from handoffaudit.characterise import decks, runner, study
+from handoffaudit.characterise import decks, study
 from handoffaudit.ibis.model import COLUMNS
 from handoffaudit.kit import corners as kit_corners
 from handoffaudit.kit import liberty
 from handoffaudit.kit.extract import capacitance, device_nodes, junction_area
 from handoffaudit.kit.netlist import CELL, NetlistError, logical_lines, split_subckts
+from handoffaudit.spice import runner
 
 BUILD = Path("build")
 FOLDER = BUILD / "kitcap"

@@ -10,9 +10,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from handoffaudit.characterise import build, decks, runner, study
+from handoffaudit.characterise import build, decks, study
 from handoffaudit.kit import corners as kit_corners
 from handoffaudit.kit import junction, liberty
+from handoffaudit.spice import runner
 
 BUILD = Path("build")
 

@@ -12,10 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from handoffaudit.characterise import build, decks, runner, vi
+from handoffaudit.characterise import build, decks
 from handoffaudit.kit import corners as kit_corners
 from handoffaudit.kit import liberty
 from handoffaudit.kit.netlist import CELL, logical_lines
+from handoffaudit.spice import runner
+from handoffaudit.spice.output import read_numbers
 
 BUILD = Path("build")
 LABELS = ("plain", "extracted")
@@ -252,7 +254,7 @@ def crossing(time, values, level, rising, what):
 
 
 def read_edge(path):
-    data = vi.read_numbers(path, 3, error=StudyError)
+    data = read_numbers(path, 3, error=StudyError)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise StudyError(f"{path}: time does not rise")
     return data[:, 0], data[:, 1], data[:, 2]
@@ -289,7 +291,7 @@ def charge_over_swing(voltage, charge):
 
 
 def ramp_capacitance(path, vcc):
-    data = vi.read_numbers(path, 3, error=StudyError)
+    data = read_numbers(path, 3, error=StudyError)
     voltage, charge = data[:, 1], data[:, 2]
     if abs(voltage[0]) > 1e-3 * vcc or abs(voltage[-1] - vcc) > 1e-3 * vcc:
         raise StudyError(f"{path}: ramp runs from {voltage[0]:.4g} to {voltage[-1]:.4g} V, "
@@ -307,7 +309,7 @@ def ac_capacitance(path, vcc):
 
 def read_currents(path, pins):
     """Currents into the pad at the pins; the pad must sit on each pin."""
-    data = vi.read_numbers(path, 3, error=StudyError)
+    data = read_numbers(path, 3, error=StudyError)
     if len(data) != len(pins) or np.any(np.abs(data[:, 0] - pins) > 1e-6):
         raise StudyError(f"{path}: points at {list(data[:, 0])} V, expected {list(pins)} V")
     offset = np.abs(data[:, 2] - data[:, 0])

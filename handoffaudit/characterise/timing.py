@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from handoffaudit.characterise import decks, runner, vi
+from handoffaudit.characterise import decks
+from handoffaudit.spice import runner
+from handoffaudit.spice.output import read_numbers
 
 CACHE = Path("build") / "cache" / "bench"
 
@@ -250,7 +252,7 @@ def distinct(data, what, tolerance=REPEAT_TOLERANCE):
 
 def read_edge(path):
     """Time from the OUT edge's 50% point, pin and probe voltages."""
-    data = distinct(vi.read_numbers(path, 3, error=TimingError), path)
+    data = distinct(read_numbers(path, 3, error=TimingError), path)
     return data[:, 0] - decks.EDGE_MIDDLE, data[:, 1], data[:, 2]
 
 

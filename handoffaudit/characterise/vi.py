@@ -3,9 +3,11 @@
 # =============================================================================
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from handoffaudit.ibis.table import interpolate
+from handoffaudit.spice.output import TableError
 
 # Shared table axis: -Vcc to 2 Vcc of the Max column
 TABLE_LOW = -5.5
@@ -20,10 +22,6 @@ TABLES = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
 RELATIVE = {"pulldown": False, "pullup": True, "gnd_clamp": False, "power_clamp": True}
 
 
-class TableError(Exception):
-    pass
-
-
 @dataclass
 class Sweep:
     """Current into the pad against pin voltage, sorted and unique."""
@@ -32,59 +30,6 @@ class Sweep:
 
     def at(self, volts):
         return interpolate(self.voltage, self.current, volts)
-
-
-def interpolate(x, y, at):
-    """Linear between points and linear past both ends."""
-    x = np.asarray(x, float)
-    y = np.asarray(y, float)
-    at = np.asarray(at, float)
-    if len(x) < 2:
-        raise TableError("a table needs at least two points")
-    index = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
-    slope = (y[index + 1] - y[index]) / (x[index + 1] - x[index])
-    return y[index] + slope * (at - x[index])
-
-
-# -----------------------------------------------------------------------------
-# Reading ngspice output
-# -----------------------------------------------------------------------------
-
-def read_numbers(path, columns, error=TableError, header=False, least=2):
-    """Rows of a numeric text file such as ngspice's wrdata output.
-
-    Every line must hold the given count of finite numbers, except a first
-    line of names where header is set.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"missing output file {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            if header and number == 1:
-                continue
-            raise error(f"{path}:{number}: unparsed line {line.strip()!r}") from None
-        if len(values) != columns:
-            raise error(f"{path}:{number}: expected {columns} columns, found {len(values)}")
-        rows.append(values)
-    if len(rows) < least:
-        raise error(f"{path}: fewer than {least} data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise error(f"{path}: a value is not finite")
-    return data
-
-
-def read_wrdata(path):
-    """Two-column wrdata file (sweep value, current); a header line is allowed."""
-    data = read_numbers(path, 2, header=True)
-    return data[:, 0], data[:, 1]
 
 
 def merge(segments, resolution=1e-7):

@@ -5,7 +5,8 @@
 import numpy as np
 
 from handoffaudit.characterise import decks
-from handoffaudit.characterise.vi import TableError, read_numbers, select_rows
+from handoffaudit.characterise.vi import select_rows
+from handoffaudit.spice.output import TableError, read_numbers
 
 # Settling: within 0.1% of the swing for 20 samples
 SETTLE_FRACTION = 1e-3

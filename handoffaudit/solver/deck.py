@@ -4,11 +4,11 @@
 
 from pathlib import Path
 
-from handoffaudit.characterise import runner
-from handoffaudit.characterise.vi import TableError, read_numbers
 from handoffaudit.solver.loads import Capacitor, Line, Open, Resistor, describe
 from handoffaudit.solver.pad import SolverError, switching
 from handoffaudit.solver.simulate import STEP
+from handoffaudit.spice import runner
+from handoffaudit.spice.output import TableError, read_numbers
 
 OUTPUT = "play.txt"
 PER_LINE = 4

@@ -8,9 +8,9 @@ from typing import List, Optional
 
 import numpy as np
 
-from handoffaudit.characterise.vi import interpolate
 from handoffaudit.ibis import read_file
 from handoffaudit.ibis.model import COLUMNS, Slope
+from handoffaudit.ibis.table import interpolate
 from handoffaudit.ibis.units import NumberFormatError, parse_value
 
 EDGES = ("rising", "falling")

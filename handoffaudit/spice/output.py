@@ -1,0 +1,48 @@
+# =============================================================================
+# output.py   Readers of ngspice wrdata output
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+
+
+class TableError(Exception):
+    pass
+
+
+def read_numbers(path, columns, error=TableError, header=False, least=2):
+    """Rows of a numeric text file such as ngspice's wrdata output.
+
+    Every line must hold the given count of finite numbers, except a first
+    line of names where header is set.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"missing output file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if header and number == 1:
+                continue
+            raise error(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+        if len(values) != columns:
+            raise error(f"{path}:{number}: expected {columns} columns, found {len(values)}")
+        rows.append(values)
+    if len(rows) < least:
+        raise error(f"{path}: fewer than {least} data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise error(f"{path}: a value is not finite")
+    return data
+
+
+def read_wrdata(path):
+    """Two-column wrdata file (sweep value, current); a header line is allowed."""
+    data = read_numbers(path, 2, header=True)
+    return data[:, 0], data[:, 1]
