@@ -243,3 +243,28 @@ The faults below were raised against the plan once the solver, the extraction an
      - low
      - Each table's 20, 50 and 80% crossings are taken at the levels of its raw run's own first and last values.
      - ``tests/test_vt_tables.py`` (a shift just inside and just past the bound in both senses, a run that creeps after the cut, a table with no crossing), and ``tests/test_reference_build.py``, which holds every table of the reference build to its raw run.
+   * - R27
+     - A rule of drain or source on PAD dropped a driven leg behind poly and took in the tied ESD devices, which have no pre-driver.
+     - high
+     - A leg is every MOS whose drain or source reaches PAD through metal or poly after the metal-joined nets are merged, grouped by gate net, with its series poly. A group whose gate reaches a rail is static, and so is a group whose gate the drive mode holds (it moves by less than half of VDDIO between driver low and high).
+     - ``tests/test_legs.py`` (a leg behind poly with its resistance by hand, a tied gate, a metal-joined net, refused netlists, and the legs of the committed netlist), ``tests/test_stage_operating.py`` (the held-gate limit just inside and past in both senses), run G1 of ``doc/results.rst`` section 13.1, and the final-state check of section 13.2.
+   * - R28
+     - One 2-D grid per leg on the full pad did not fit the 2-core budget.
+     - high
+     - One table per distinct finger (model, w, l) on a one-finger deck, with the gate-off sweep subtracted, scaled by each leg's finger count and held to one gate-forced sweep of the full pad.
+     - ``tests/test_stage_fingers.py`` (the scaling against a two-finger deck), ``tests/test_table_2d.py``, and ``doc/results.rst`` section 13.2 (grid, interpolation error, CPU time and the gate-forced comparison per leg).
+   * - R29
+     - The two fixtures could not give the pre-driver's resistance, which a least-squares fit returned negative.
+     - high
+     - Each pre-driver's output current is measured against forced gate voltage over each OUT edge on the netlist with the leg's gate cut, and the fixtures and timing loads are checks only.
+     - ``handoffaudit.stage.cut`` (``tests/test_stage_cut.py`` and run G2), ``tests/test_stage_predriver.py``, and ``doc/results.rst`` section 13.3. The playback at the four timing loads comes with the model.
+   * - R30
+     - C_comp already holds the legs' gate-to-pin overlap, which an explicit gate-to-pin charge would count again.
+     - medium
+     - The model's C_comp is the driver-off value less the driven legs' gate-to-pin part at the off bias, and its small-signal pin capacitance is held to the pad's in the off, low and high states at 10 MHz, 0.5 GHz and 1 GHz.
+     - ``tests/test_stage_pincap.py`` and ``doc/results.rst`` section 13.4 (the pad's figures and the split). The model's own figures come with the model.
+   * - R31
+     - A SPICE fallback deck would claim Berkeley SPICE 3f5 while using ngspice's extensions.
+     - medium
+     - The model is an ``[External Model]`` only in Verilog-A compiled by OpenVAF, and an ngspice deck stays the project's own playback model.
+     - Not built yet (``design:gate_node_model``): the model and its compile in CI come with the gate-node model step.

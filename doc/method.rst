@@ -93,7 +93,7 @@ The four tables share one voltage axis from -5.5 to 11 V. Rows are chosen from e
 5. Waveforms and [Ramp]
 -----------------------
 
-Table time 0 is the 50% point of the OUT edge, 5 ps after the edge starts. A waveform's window ends 20 samples after the pad has entered, for good, the band of 0.1% of its swing around its last value, and a run that does not reach that count is an error. Points are chosen from the union of the three columns' own time points, so that linear interpolation stays within 0.1% of each column's swing, and a table holds at most 1000 points. The two candidate points on each side of every column's 20, 50 and 80% crossing are always kept, with the levels taken from the first and last values of the column's whole 600 ns run. The build then holds each column's crossings in the table to those of its run within 0.2% of the run's 20 to 80% time, and fails otherwise. Levels taken from the table's own end would move the 80% crossing by up to 0.67% of that time, because each column is cut once it lies within 0.1% of its final value.
+Table time 0 is the 50% point of the OUT edge, 5 ps after the edge starts. A waveform's window ends 20 samples after the pad has entered, for good, the band of 0.1% of its swing around its last value, and a run that does not reach that count is an error. Points are chosen from the union of the three columns' own time points, so that linear interpolation stays within 0.1% of each column's swing, and a table holds at most 1000 points. Candidate times closer than 1 ps to the one before are dropped, because ngspice stalls on a behavioural deck whose breakpoints lie 0.2 ps apart. The two candidate points on each side of every column's 20, 50 and 80% crossing are always kept, with the levels taken from the first and last values of the column's whole 600 ns run. The build then holds each column's crossings in the table to those of its run within 0.2% of the run's 20 to 80% time, and fails otherwise. Levels taken from the table's own end would move the 80% crossing by up to 0.67% of that time, because each column is cut once it lies within 0.1% of its final value.
 
 ``[Ramp]`` is the 20 to 80% swing and its time of the 50 ohm waveform, taken with the fixture at 0 V for the rising edge and at Vcc for the falling edge, and R_load is 50 ohm.
 

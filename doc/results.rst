@@ -106,6 +106,27 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - CI7
      - ``.ci/run`` on a clean clone of commit e2634bc with an empty HOME, held to cores 0 and 1 by ``taskset``, while other runs used cores 2 to 7
      - the budget of section 10
+   * - CI8
+     - ``.ci/run`` on a clean clone of commit fc46f20 with an empty HOME, held to cores 0 and 1 by ``taskset``, while the stage runs of section 13 used cores 2 to 7
+     - stopped by signoff's ``spec`` stage, whose solver bench ran past 20 minutes on the min column's rising edge into the 50 ohm line (section 5)
+   * - S2
+     - ``python3 -m benches.solver`` at each corner in the working tree, with the headers of run T5, on the tables of run B6 with the 1 ps row spacing
+     - the solver rows of section 11 on those tables
+   * - G1
+     - ``python3 -m handoffaudit.stage.operating tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``
+     - the legs of section 13.1 and their roles at tt
+   * - G2
+     - operating points of the cut netlist of ``handoffaudit.stage.cut`` at tt with each leg's two ports tied together, from a deck written for the purpose and not kept in the repository, against run G1
+     - the cut netlist of section 13.1
+   * - G3
+     - ``python3 -m handoffaudit.stage.fingers tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``
+     - the finger tables, gate charge, gate-forced sweeps and final-state check of section 13.2
+   * - G4
+     - ``python3 -m handoffaudit.stage.predriver tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``
+     - the pre-driver tables and their charge check of section 13.3
+   * - G5
+     - ``python3 -m handoffaudit.stage.pincap tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``
+     - the pin capacitance and the C_comp split of section 13.4
    * - C2
      - ``python3 -m handoffaudit.characterise.convergence --columns typ`` on the committed extracted netlist in the tree of run B4
      - the convergence rule of section 9 on the typ V-t runs under Sparse 1.3
@@ -208,8 +229,8 @@ Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground o
    * - ``[Rising Waveform]``, 50 ohm to Vcc
      - 26
      - 0.81, 0.83, 1.17
-     - 76
-     - 0.001
+     - 75
+     - 0.007
      - 10.4
    * - ``[Falling Waveform]``, 50 ohm to 0 V
      - 26
@@ -220,11 +241,11 @@ Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground o
    * - ``[Falling Waveform]``, 50 ohm to Vcc
      - 26
      - 0.81, 0.97, 0.75
-     - 79
+     - 78
      - 0.000
      - 268.3
 
-The crossings of run B6 differ from the runs' only by the rounding of the table's time axis to 0.1 ps. The tables were thinned to 0.1% and not 0.5% of the swing because of the fixture replay row of section 5.1.
+The crossings of run B6 differ from the runs' only by the rounding of the table's time axis to 0.1 ps and by the least row spacing of 1 ps. Rows of two columns that fell 0.2 ps apart made ngspice stall on the behavioural deck of the min column's rising edge into the 50 ohm line, which ran past the solver bench's 20 minutes in run CI8, so candidate times closer than 1 ps to the one before are dropped. With that spacing every behavioural deck of the solver bench ended, in 68 to 78 s a corner (run S2). The tables were thinned to 0.1% and not 0.5% of the swing because of the fixture replay row of section 5.1.
 
 5.1 Fixture replay
 ^^^^^^^^^^^^^^^^^^
@@ -247,16 +268,16 @@ The row ``fixture_replay_error_pct`` plays the table model of each column with t
      - 0.54
      - 0.61
      - 0.71
-   * - thinned to 0.1%, 76 to 107 points (the reference)
-     - 0.27
+   * - thinned to 0.1%, 75 to 107 points (the reference)
+     - 0.26
      - 0.36
-     - 0.41
+     - 0.42
    * - the reference with ``rise_fall_exchanged``
      - 102.6
      - 102.9
      - 100.9
 
-At 0.5% the worst differences lay on the fast part of the edges (typ falling into 50 ohm to 0 V at 1.40 ns, max rising into 50 ohm to Vcc at 1.10 ns). Between two rows the solver's switching coefficients are linear in time while the V-I tables are not, so the replay bows away from the table's straight segments. The K solve also takes the C_comp current from the slope of the thinned table, and with C_comp set to 0 the replay met the table's own points within 0.03% in a trial of the bench on the 0.5% tables. The worst case of the reference is the max rising edge into 50 ohm to Vcc (0.41% at 1.03 ns). The exchanged tables fail on their values, by about the whole swing, in every case. The bench takes about 3 s of CPU per corner.
+At 0.5% the worst differences lay on the fast part of the edges (typ falling into 50 ohm to 0 V at 1.40 ns, max rising into 50 ohm to Vcc at 1.10 ns). Between two rows the solver's switching coefficients are linear in time while the V-I tables are not, so the replay bows away from the table's straight segments. The K solve also takes the C_comp current from the slope of the thinned table, and with C_comp set to 0 the replay met the table's own points within 0.03% in a trial of the bench on the 0.5% tables. The worst case of the reference is the max rising edge into 50 ohm to Vcc (0.42% at 1.03 ns). The exchanged tables fail on their values, by about the whole swing, in every case. The bench takes about 3 s of CPU per corner.
 
 The ``[Ramp]`` entries of run B5 are given below (B3 gave 8.104 ns for the typ falling time, before the typ V-t runs moved to Sparse 1.3) as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
 
@@ -930,7 +951,7 @@ The next step adds the ``fixture`` bench, about 3 s of CPU per corner, and the `
 11. Solver and timing bench
 ---------------------------
 
-The ``solver`` bench of run S1 plays the extracted reference model's column of each corner into the four timing loads, rising and falling, with the project's solver and with ngspice on the behavioural deck. The largest figures are given below against their limits. Run B2 on the schematic netlist gave 0.0029, 0.0024 and 0.0026% and 0.0010, 0.0021 and 0.0016 ps.
+The ``solver`` bench of run S2 plays the extracted reference model's column of each corner into the four timing loads, rising and falling, with the project's solver and with ngspice on the behavioural deck. The largest figures are given below against their limits. Run S1 on the tables of run B3 gave 0.0024, 0.0025 and 0.0024% and 0.0015, 0.0002 and 0.0027 ps, and run B2 on the schematic netlist 0.0029, 0.0024 and 0.0026% and 0.0010, 0.0021 and 0.0016 ps.
 
 .. list-table::
    :header-rows: 1
@@ -942,14 +963,14 @@ The ``solver`` bench of run S1 plays the extracted reference model's column of e
      - Max
      - Limit
    * - ``solver_wave_error_pct`` (% of swing)
-     - 0.0024
-     - 0.0025
+     - 0.0019
+     - 0.0012
      - 0.0024
      - 1
    * - ``solver_t50_error_ps``
-     - 0.0015
+     - 0.0007
      - 0.0002
-     - 0.0027
+     - 0.0006
      - 2
 
 The behavioural decks use reltol = 1e-5, because at 1e-6 one deck of run B2 ran for 19 minutes without ending. Their T lines had taken abs = 1e6, and in run SG1 the max deck of the 50 ohm line with the extracted model, whose tables end at 340 ns, stalled between 250 and 270 ns and never ended (cut to 250 ns it took 3.6 s). With ngspice's default breakpoint control the same deck took 10 s, and every deck of run S1 ended within 71 s. On a made-up model at typ the solver took 1.44 s of CPU against ngspice's 24.4 s on the same behavioural decks, a ratio of 0.059 (``python3 -m benches.solver --time-ratio typ``, run B2).
@@ -1192,3 +1213,384 @@ The audit of each planted fault's IBIS file against the reference (``tests/test_
      - C_comp in every column, 1000 times the reference
 
 The reference against itself gives no error finding. In ``make``, the audit of a handed-over sample that ``tests/cases/handed_gpiov2.py`` writes from the reference (C_comp of the max column times 1000, ``[Pulldown]`` typ at 0.85, ``[Pullup]`` min at 1.25, and every falling table 1.0 ns later) gives exactly the five expected errors, and the shifted falling tables give none.
+
+13. Output stage at tt
+----------------------
+
+The gate-node model of architecture section 6 is built from the pad's output stage, measured part by part at tt before it is taken to three corners. This section gives the parts measured so far.
+
+13.1 Legs
+^^^^^^^^^
+
+A leg is every MOS whose drain or source reaches PAD through metal or poly, after the nets that metal joins to PAD are merged, grouped by the merged gate net (``handoffaudit.stage.legs``). A group whose gate reaches a supply or ground port through metal or poly is static. Run G1 (``python3 -m handoffaudit.stage.operating tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``) solved the pad's operating points in the driver-low, driver-high and driver-off states with PAD at 0 V, and a leg whose gate moves by less than half of VDDIO between driver low and high is static too, because the drive mode holds it. The rule finds nineteen groups, and seven of them are driven, as the table below gives them. Every driven gate moves 3.300 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 12 30 12 24
+
+   * - Leg
+     - Kind
+     - Width (um)
+     - Devices (fingers of w x l um)
+     - Series (ohm)
+     - Gate net (merged)
+   * - pd1
+     - NMOS pull-down
+     - 190
+     - X30, X41, X115, X133, X256, X631 (38 of 5 x 0.6)
+     - 0
+     - ``a_10646_29838#`` and 22 pieces joined by metal, ``a_4132_29838#`` among them
+   * - pd5
+     - NMOS pull-down
+     - 40
+     - X326, X842 (8 of 5 x 0.6)
+     - 0
+     - ``a_3140_29838#`` and 10 pieces, ``a_7108_29838#`` among them
+   * - pd7
+     - NMOS pull-down
+     - 20
+     - X56 (4 of 5 x 0.6)
+     - 411.4
+     - ``a_1671_34342#``
+   * - pd8
+     - NMOS pull-down
+     - 10
+     - X507 (2 of 5 x 0.6)
+     - 0
+     - ``a_287_6082#`` and 4 pieces
+   * - pu1
+     - PMOS pull-up
+     - 130
+     - X3, X123, X195 (26 of 5 x 0.6)
+     - 0
+     - ``a_10601_21550#`` and 13 pieces, ``a_4649_21550#`` among them
+   * - pu3
+     - PMOS pull-up
+     - 100
+     - X27, X70 (20 of 5 x 0.6)
+     - 0
+     - ``a_1673_21550#`` and 14 pieces
+   * - pu4
+     - PMOS pull-up
+     - 56
+     - X175 (8 of 7 x 0.5)
+     - 411.4
+     - ``a_4537_19538#``
+
+The static groups are the TIE_LO_ESD and TIE_HI_ESD devices (40 and 50 um, gates tied to VSSIO and VDDIO through 983 ohm of poly), the two gate-grounded ESD NMOS stand-ins (gate on VSSD), the weak 5 kohm drivers behind 4339.7 ohm (30 um NMOS, 48 um PMOS), the analog mux pass and pull devices behind 75.9 and 151.8 ohm (pd2, pd3, pd4, pu2, pu6, pu7) and the VTRIP_SEL pass device behind the 242.7 ohm input resistor. All are held off in DM = 110 at tt.
+
+The driven legs use three finger types: nfet_g5v0d10v5 of 5 x 0.6 um (pd1, pd5, pd7, pd8), pfet_g5v0d10v5 of 5 x 0.6 um (pu1, pu3) and pfet_g5v0d10v5 of 7 x 0.5 um (pu4). The probe of architecture section 6 took every output finger as 5 x 0.6 um and the leg behind poly as one 56 um PMOS and 20 um NMOS pair behind about 484 ohm. The rule finds two legs there, on two gate nets, whose PMOS fingers are 7 x 0.5 um, and 411.4 ohm of poly from the kit's sheet resistance of 48.2 ohm per square and the drawn l / w. The probe's 484 ohm also counted a 72.3 ohm poly segment (X687) that metal shunts. The poly resistor X913 on that path is shared with the two weak legs, so a model must keep the node behind it in common. The kit's poly model takes 0.056 um off the drawn width, which would raise the 411.4 ohm to about 423 ohm, and the rule does not apply it.
+
+The pad netlist with the driven legs' gates cut from their pre-drivers (``handoffaudit.stage.cut``) gives each leg's devices their gate from a port of their own, and connects each leg's own gate net, with its pre-driver and wiring, to a second port through a 0 V source. With both ports of every leg tied together at the top level, its operating points at tt lay within 3.2 mV of the uncut pad's at every node in all three states (run G2, a deck written for the purpose and not kept in the repository). The largest differences lay on the two weakly held nets of section 6.1, where KLU and Sparse 1.3 differ by as much.
+
+13.2 Finger tables and gate charge
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Run G3 (``python3 -m handoffaudit.stage.fingers tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``) took one table per finger type of the driven legs on a one-finger deck: the finger's drain on a pin source, its gate on a gate source, its source and bulk on the rail its devices have in the pad (VSSIO for the NMOS, VDDIO for the PMOS), and ad, as, pd and ps averaged per finger over the type's devices. One nested DC sweep gives I(Vg, Vpin) on a 50 mV grid, gate from 0 V to VDDIO and pin from -1.2 V to Vcc + 1.2 V, the knee span of the V-I sweeps, which also covers the fixture edges (-0.04 to 3.34 V at tt). The gate-off sweep is taken from every gate row, so the table holds the channel current alone, and a leg's current is its table times its finger count. The interpolation error below is bilinear interpolation of the table against a second sweep on the grid shifted by 25 mV in both axes, in % of max(\|I\|, 5 mA over the finger count of the type's largest leg).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 12 16 22
+
+   * - Finger (w x l um)
+     - Legs (fingers)
+     - Points
+     - Midpoint error (%)
+     - Analysis s (current, charge table)
+   * - nfet_g5v0d10v5 5 x 0.6
+     - pd1 38, pd5 8, pd7 4, pd8 2
+     - 7705
+     - 1.12 (0.425 V, -0.725 V)
+     - 0.16, 0.73
+   * - pfet_g5v0d10v5 5 x 0.6
+     - pu1 26, pu3 20
+     - 7705
+     - 0.88 (2.325 V, 4.275 V)
+     - 0.11, 0.77
+   * - pfet_g5v0d10v5 7 x 0.5
+     - pu4 8
+     - 7705
+     - 0.84 (1.475 V, 4.375 V)
+     - 0.16, 0.82
+
+Each finger type took five ngspice processes of about 10 s each, nearly all of it reading the kit's models, so the three types cost under 3 CPU minutes against the 120 that one 2-D grid per leg on the full pad would take (design review R28). A deck of two fingers gave twice the one-finger table's current at 3.3 V gate and 1.65 V pin to the printed digits (2.8807059 mA), and ``tests/test_stage_fingers.py`` holds that within 0.1%.
+
+The gate charge Qg(Vg, Vpin) is the integral of the gate source's current over slow gate ramps at every pin value of the grid, and over a pin ramp at 0 V gate, set to zero at 0 V gate and -1.2 V pin. The ``qg`` that ngspice's BSIM4 reports leaves out the overlap charge and takes the NMOS sign for a PMOS (0.267 fC against 0.426 fC for a 50 mV gate step of the NMOS finger), so it is not used. As a second calculation, a 50 mV step of gate or pin in a transient of the one-finger deck, from its own operating point, moved the gate by the charge given below, against the table's difference over the same step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 14 14 16
+
+   * - Finger
+     - Step
+     - Table (fC)
+     - Transient (fC)
+     - Difference (%)
+   * - nfet 5 x 0.6
+     - gate 1.65 to 1.7 V at 1.65 V pin
+     - 0.42631
+     - 0.42647
+     - 0.038
+   * - nfet 5 x 0.6
+     - pin 0.5 to 0.55 V at 3.3 V gate
+     - -0.22523
+     - -0.22445
+     - 0.344
+   * - pfet 5 x 0.6
+     - gate 1.65 to 1.7 V at 1.65 V pin
+     - 0.38057
+     - 0.38049
+     - 0.020
+   * - pfet 5 x 0.6
+     - pin 2.8 to 2.75 V at 0 V gate
+     - 0.20285
+     - 0.20301
+     - 0.076
+   * - pfet 7 x 0.5
+     - gate 1.65 to 1.7 V at 1.65 V pin
+     - 0.46178
+     - 0.46159
+     - 0.040
+   * - pfet 7 x 0.5
+     - pin 2.8 to 2.75 V at 0 V gate
+     - 0.23747
+     - 0.23760
+     - 0.055
+
+Each scaled leg was held to one gate-forced sweep of the full pad. On the cut netlist of section 13.1 in the driver-off state, with every leg's gate port at its off level, one leg's gate port was forced to its on level and the pin swept over the table's pin range, less the same sweep with that port off. With every gate off the cut pad gave the ``vi_off`` sweep of the build within 0.073%. The worst difference of each leg from its scaled table, in % of max(\|I\|, 5 mA), is given below against the V-I limit of 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Leg
+     - Series (ohm)
+     - Worst (%)
+     - At pin (V)
+     - Limit
+   * - pd1
+     - 0
+     - 0.174
+     - -0.85
+     - 2
+   * - pd5
+     - 0
+     - 0.255
+     - -0.75
+     - 2
+   * - pd7
+     - 411.4
+     - 1.410
+     - 2.65
+     - 2
+   * - pd8
+     - 0
+     - 0.131
+     - -0.75
+     - 2
+   * - pu1
+     - 0
+     - 0.097
+     - 2.45
+     - 2
+   * - pu3
+     - 0
+     - 0.097
+     - 2.45
+     - 2
+   * - pu4
+     - 411.4
+     - 1.785
+     - 0.40
+     - 2
+
+The legs pd7 and pu4 share a drain node behind the 411.4 ohm of poly, so when one turns on, the node moves and both legs' junction currents move with it. Solved per leg from the gate-off-subtracted table they missed by 22.3% and 19.1% at -1.2 V, and the node is therefore solved whole: every finger on it with its gate-off current behind the shared resistance, less the same solve with every gate off. Their remaining 1.4 and 1.8% fell to 0.36 and 0.48% in a trial with the resistance 2% higher, which suggests the metal along that path, which the leg rule merges to 0 ohm. That reading was not checked further. The static legs pd6 and pu5, which share the poly resistor X913 with that node, are not in the solve.
+
+The final-state leg currents plus the clamps reproduce the build's V-I sweeps at tt. The ``vi_off`` sweep (clamps, static legs and driven legs off) plus the driven NMOS legs at their on level gives ``vi_low`` within 0.505% (at -0.725 V), and plus the driven PMOS legs gives ``vi_high`` within 0.468% (at 4.275 V), over the 547 swept points from -1.2 to 4.5 V, against the V-I limit of 2.
+
+13.3 Pre-drivers
+^^^^^^^^^^^^^^^^
+
+Run G4 (``python3 -m handoffaudit.stage.predriver tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``) measured each driven leg's pre-driver on the cut netlist of section 13.1. Each leg's own gate net, with its pre-driver and wiring, is forced through its DRIVER port by a DC source at one of 15 levels (-0.1, 0, 0.05, 0.1 to 0.9 in steps of 0.1, 0.95, 1.0 and 1.1 of VDDIO, the outer ones because the uncut gates overshoot the rails by up to 0.18 V), and the current of that source over each OUT edge is the pre-driver's output current, positive into the gate. The leg's devices hold their gate ports at the level before the edge, and PAD sits on a DC source at the level the open pin holds before the edge (0 V before the rising edge, VDDIO before the falling edge), so the output stage does not move and the wiring coupled to PAD carries no current. The legs of one kind are forced together while the other kind's legs stay joined. The transients run 200 ns with the V-t step settings and Gear integration, because under trapezoidal integration the forced currents alternated from step to step and did not settle (pu1 by 4%). Every current settled to within 0.1% of its peak by 99 ns (pu3 rising) and most within 3 to 9 ns, and before the edge, at the level that the uncut pad holds, every current was below 0.03 nA. The table per leg and edge, I(t, Vg), is written under ``build/stage/typ/predriver/``.
+
+The table below gives, in mA, the current at 10, 50 and 90% of VDDIO forced on the gate, 5 ns after the edge's 50% point, for the edge that turns each leg on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - Leg
+     - Edge
+     - 10%
+     - 50%
+     - 90%
+     - Settled (ns)
+   * - pd1
+     - falling
+     - 0.155
+     - 0.132
+     - 0.0041
+     - 5.2
+   * - pd5
+     - falling
+     - 0.376
+     - 0.323
+     - 0.0006
+     - 6.3
+   * - pd7
+     - falling
+     - 0.467
+     - 0.421
+     - 0.129
+     - 3.6
+   * - pd8
+     - falling
+     - 0.023
+     - 0.019
+     - 0.0010
+     - 5.1
+   * - pu1
+     - rising
+     - -0.0037
+     - -0.345
+     - -0.363
+     - 8.3
+   * - pu3
+     - rising
+     - -0.0031
+     - -0.678
+     - -0.714
+     - 99.0
+   * - pu4
+     - rising
+     - -0.353
+     - -1.036
+     - -1.099
+     - 3.3
+
+As a second calculation, the table was played along the gate voltage of a joined run (each DRIVER port tied to its LEG port by a 0 V source, which is the uncut pad less the metal between the leg's gate pieces), from the edge to 90% of the gate's swing, and its charge compared with the charge that the joined run moved into the leg's gates plus the driver side's own capacitance, taken from an AC point at 10 MHz at each level. For the legs that an edge turns off the two agree within 9% (pd1 rising -0.7%, pd5 +8.4%, pd7 -4.7%, pd8 -0.3%, pu1 falling -0.2%, pu3 -0.1%, pu4 -0.7%). For the legs that it turns on they mostly do not: pd1 falling, the checked point with a limit of 20%, misses by -39.0% (0.884 pC from the table against 0.900 pC into the leg's gates and 0.548 pC for the driver side), and pd5 falling misses by -76.8%, pd7 by +19.7%, pd8 by -18.6%, pu1 rising by -32.7%, pu3 by -55.3% and pu4 by -0.9%. The table's charge for pd1 roughly equals the leg side's alone, so the driver side's capacitance from the AC point is one suspect, and a pre-driver whose current depends on how its gate got to a level, which a table over time and forced level cannot hold, is another. The gate nets of pd8 and pu3 also drive other devices (six and three), which forcing the net holds at the forced level. Forcing one kind of leg while the other stays joined changed every figure by less than 3 points against forcing all legs together. None of these causes was settled, so the pre-driver tables are measured but not yet held to the pad, and the command exits with an error on the miss.
+
+The four forced runs took 2675 s of CPU (673, 593, 506 and 750 s of analysis), about 22 wall minutes on 2 cores, and the joined run 96 s of analysis. This study runs by hand and not in CI.
+
+13.4 Pin capacitance and the C_comp split
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Run G5 (``python3 -m handoffaudit.stage.pincap tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``) measured the pad's small-signal pin capacitance, Im(Y) / (2 pi f) of the pin admittance, at the 11 bias points of C_comp from 0 V to Vcc in each drive state, with INP_DIS high in every state as the build takes C_comp, so that no bias point lands on a trip point of the input buffer. The least and greatest values over the bias points and their mean over the span (trapezoid, as the build averages C_comp) are given below in pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 24 24 22
+
+   * - State
+     - Frequency
+     - Least (at V)
+     - Greatest (at V)
+     - Mean
+   * - off
+     - 1 MHz
+     - 1.8683 (0.33)
+     - 2.0335 (3.30)
+     - 1.9465
+   * - off
+     - 10 MHz
+     - 1.8680 (0.33)
+     - 2.0334 (3.30)
+     - 1.9424
+   * - off
+     - 0.5 GHz
+     - 1.7678 (0.66)
+     - 1.9213 (3.30)
+     - 1.8299
+   * - off
+     - 1 GHz
+     - 1.7070 (0.66)
+     - 1.8294 (3.30)
+     - 1.7460
+   * - low
+     - 10 MHz
+     - 1.8092 (0.00)
+     - 37.0638 (1.32)
+     - 27.8289
+   * - low
+     - 0.5 GHz
+     - 1.7566 (0.00)
+     - 1.8878 (3.30)
+     - 1.7934
+   * - low
+     - 1 GHz
+     - 1.6757 (1.98)
+     - 1.7771 (3.30)
+     - 1.7065
+   * - high
+     - 10 MHz
+     - 1.9619 (3.30)
+     - 17.1807 (0.00)
+     - 14.0772
+   * - high
+     - 0.5 GHz
+     - 1.6744 (0.66)
+     - 1.8890 (3.30)
+     - 1.7579
+   * - high
+     - 1 GHz
+     - 1.6238 (0.99)
+     - 1.8206 (3.30)
+     - 1.6882
+
+With the driver on, the pin capacitance at 1 and 10 MHz grows to 285 and 37 pF (low state at 1.32 V), because the slow pre-drivers let the gates follow the pin, while at 0.5 and 1 GHz it stays within 1.62 to 1.92 pF in every state. The off state at 1 MHz is the build's C_comp run again, as a second simulation. Its nine inner points agree with ``build/raw/typ/ccomp.csv`` within 1.4e-6, its points at 0 V and 3.3 V within 0.53% and 0.08% (the build's pin source sits behind 100 uohm), and its mean of 1.9465 pF within 0.03% of the build's 1.9471 pF. The cause of the 0.53% at 0 V was not found.
+
+Each driven finger's gate-to-pin capacitance with the gate at its off level, Cgp = Im(I_gate) / (2 pi f) of the gate source with the AC on the pin at 1 MHz, was taken on a one-finger deck at the same bias points. As a second calculation, the charge that a slow 50 mV pin ramp at 1.65 V pushes onto the gate, over the 50 mV, agreed with the AC figure at that point within 0.05% for every finger type. The gate charge that ngspice's BSIM4 reports as ``qg`` leaves out the overlap charge (0.0006 fF against 1.443 fF for the NMOS finger), so it serves no check here. The means over the bias points are given below in fF per finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Finger
+     - Least
+     - Greatest
+     - Mean
+     - Legs (fingers)
+   * - nfet_g5v0d10v5 5 x 0.6 um, gate at 0 V
+     - 1.4246
+     - 1.7838
+     - 1.4680
+     - pd1 38, pd5 8, pd7 4, pd8 2
+   * - pfet_g5v0d10v5 5 x 0.6 um, gate at 3.3 V
+     - 1.0412
+     - 1.1711
+     - 1.0533
+     - pu1 26, pu3 20
+   * - pfet_g5v0d10v5 7 x 0.5 um, gate at 3.3 V
+     - 1.4575
+     - 1.6161
+     - 1.4732
+     - pu4 8
+
+Scaled by the finger counts, the driven legs hold 0.1366 pF of gate-to-pin capacitance at the off bias (0.1346 to 0.1523 pF over the bias points). The model's C_comp is the driver-off value less that part, so that the overlap is not counted twice, as the table below gives it in pF. The rows at 0.5 and 1 GHz take the same 1 MHz legs' part and are given for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Frequency
+     - Driver off (mean)
+     - Legs' Cgp
+     - Split C_comp
+   * - 1 MHz
+     - 1.9465
+     - 0.1366
+     - 1.8099
+   * - 10 MHz
+     - 1.9424
+     - 0.1366
+     - 1.8059
+   * - 0.5 GHz
+     - 1.8299
+     - 0.1366
+     - 1.6933
+   * - 1 GHz
+     - 1.7460
+     - 0.1366
+     - 1.6095
+
+The finger decks leave out the 411.4 ohm in series with pd7 and pu4, which changes nothing at 1 MHz. Design review R30 put the overlap at 0.11 to 0.13 pF with the driver off, and the legs found by the rule carry 0.137 pF. Run G5 took 302 s of CPU, 288 s of it in the pad's run, where 100 of 132 operating points needed gmin stepping and all completed.

@@ -465,3 +465,31 @@ def test_select_rows_keeps_rows():
     assert vi.select_rows(axis, line, allowed=[0.1], keep=[4, 5, 4]) == [0, 4, 5, 9]
     with pytest.raises(TableError, match="outside"):
         vi.select_rows(axis, line, allowed=[0.1], keep=[10])
+
+
+# -----------------------------------------------------------------------------
+# Row spacing
+# -----------------------------------------------------------------------------
+
+def test_spaced_keeps_first_and_last():
+    axis = np.array([0.0, 0.2e-12, 0.9e-12, 1.0e-12, 1.5e-12, 2.6e-12, 3.0e-12])
+    assert vt.spaced(axis).tolist() == [0.0, 1.0e-12, 3.0e-12]
+    assert vt.spaced(axis[:2]).tolist() == [0.0, 0.2e-12]
+    assert vt.spaced(np.array([0.0, 1e-12, 1.5e-12])).tolist() == [0.0, 1.5e-12]
+    with pytest.raises(WaveError, match="two or more"):
+        vt.spaced(np.array([0.0]))
+
+
+def test_build_waveform_rows_are_spaced():
+    # two columns on grids 0.2 ps apart, the case that stalled ngspice
+    time = grid(400, 7e-12)
+    columns = {"typ": (time, exponential(time, *EDGE["typ"])),
+               "min": (time + 0.2e-12, exponential(time + 0.2e-12, *EDGE["min"]))}
+    columns = {column: vt.aligned(*wave) for column, wave in columns.items()}
+    full = {column: vt.aligned_run(*wave) for column, wave in
+            {"typ": (time, exponential(time, *EDGE["typ"])),
+             "min": (time + 0.2e-12, exponential(time + 0.2e-12, *EDGE["min"]))}.items()}
+    axis, table = vt.build_waveform(columns, full)
+    assert np.min(np.diff(axis)) >= vt.ROW_SPACING * (1 - 1e-9)
+    for column in table:
+        vt.check_crossings(axis, table[column], *full[column])

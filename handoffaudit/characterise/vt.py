@@ -23,6 +23,11 @@ POINT_FRACTION = 1e-3
 # Least swing that counts as an edge
 MIN_SWING = 0.05
 
+# Least spacing of table rows, s. ngspice stalled on the behavioural deck of a
+# table whose rows of two columns fell 0.2 ps apart, and the solver steps at
+# 1 ps, so candidate times closer than that to the one before are dropped.
+ROW_SPACING = 1e-12
+
 # Crossings that each table keeps: levels as fractions of its raw run's
 # swing, and the bound as a fraction of the raw run's 20 to 80% time
 CROSSING_FRACTIONS = (0.2, 0.5, 0.8)
@@ -179,19 +184,34 @@ def crossing_rows(axis, voltage, run_time, run_voltage):
 # Tables
 # -----------------------------------------------------------------------------
 
+def spaced(axis, spacing=ROW_SPACING):
+    """Candidate times at least spacing apart, keeping the first and the last."""
+    axis = np.asarray(axis, float)
+    if len(axis) < 2:
+        raise WaveError("a waveform needs two or more time points")
+    kept = [0]
+    for index in range(1, len(axis) - 1):
+        if axis[index] - axis[kept[-1]] >= spacing:
+            kept.append(index)
+    if axis[-1] - axis[kept[-1]] < spacing and len(kept) > 1:
+        kept.pop()
+    kept.append(len(axis) - 1)
+    return axis[kept]
+
+
 def build_waveform(waves, runs):
     """Shared time axis and one voltage list per column, at most MAX_POINTS.
 
     waves maps each column to (time, voltage) already aligned and cut where
     it settles, and runs to the whole aligned run. The axis is the union of
-    the columns' own time points, rounded to 0.1 ps so that no two rows can
-    print alike, and a column that settles early holds its last value to the
-    end of the longest. The rows on each side of every crossing are kept, so
+    the columns' own time points, rounded to 0.1 ps and kept at least
+    ROW_SPACING apart, and a column that settles early holds its last value
+    to the end of the longest. The rows on each side of every crossing are kept, so
     each column's 20, 50 and 80% times follow its run's.
     """
     if set(runs) != set(waves):
         raise WaveError(f"runs of {sorted(runs)} for waveforms of {sorted(waves)}")
-    axis = np.unique(np.round(np.concatenate([wave[0] for wave in waves.values()]), 13))
+    axis = spaced(np.unique(np.round(np.concatenate([wave[0] for wave in waves.values()]), 13)))
     dense = {}
     allowed = []
     keep = []
