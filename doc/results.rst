@@ -112,6 +112,9 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - S2
      - ``python3 -m benches.solver`` at each corner in the working tree, with the headers of run T5, on the tables of run B6 with the 1 ps row spacing
      - the solver rows of section 11 on those tables
+   * - CI9
+     - ``.ci/run`` on a clean clone of commit 390f056 with an empty HOME, held to cores 0 and 1 by ``taskset``, while a study of section 13.3 used cores 2 to 7
+     - the budget of section 10
    * - G1
      - ``python3 -m handoffaudit.stage.operating tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``
      - the legs of section 13.1 and their roles at tt
@@ -124,6 +127,9 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - G4
      - ``python3 -m handoffaudit.stage.predriver tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``
      - the pre-driver tables and their charge check of section 13.3
+   * - G6
+     - transients and AC points of the cut netlist at tt with the pd1 DRIVER port forced alone, driven by triangle ramps, and a joined run with a 0.2 ns step limit, from scripts written for the purpose and not kept in the repository
+     - the cause of the pre-driver charge miss of section 13.3
    * - G5
      - ``python3 -m handoffaudit.stage.pincap tests/cases/sky130_fd_io__top_gpiov2_extracted.spice --column typ``
      - the pin capacitance and the C_comp split of section 13.4
@@ -903,50 +909,56 @@ The study decks of section 8 use the default reltol, and their convergence was c
 10. Budget
 ----------
 
-Run CI7, ``.ci/run`` on a clean clone of commit e2634bc (Sparse 1.3 in the typ transient decks, netcheck's full run shared with the build's dc run) with an empty HOME, held to cores 0 and 1 by ``taskset``, ended with SIGNOFF PASS in 48.8 minutes of wall time, against the limit of 60 minutes on 2 cores. Its stages are given below beside run CI4 of the step before.
+Run CI9, ``.ci/run`` on a clean clone of commit 390f056 (the output-stage parts of section 13, the fixture replay row and its fault, and the waveform tables of section 5) with an empty HOME, held to cores 0 and 1 by ``taskset``, ended with SIGNOFF PASS in 40.8 minutes of wall time, against the limit of 60 minutes on 2 cores. Its stages are given below beside run CI7 (commit e2634bc, Sparse 1.3 in the typ transient decks and netcheck's full run shared with the build's dc run) and run CI4 of the step before.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 46 12 12 12 18
 
    * - Stage
      - CI4 (min)
      - CI7 (min)
-     - CI7 source
+     - CI9 (min)
+     - CI9 source
    * - installs, netlists, Magic extraction, LVS, junction area, port order, PAD wiring check, ``check`` and the audit of the handed-over sample
      - 1.6
+     - 1.9
      - 1.9
      - the rest of the run less the stages below
    * - ``netcheck`` (since CI7 the three dc runs of the build and the three zeroed runs)
      - 5.8
      - 11.2
-     - 670 s
+     - 8.2
+     - 492 s
    * - characterisation of three corners (since CI7 the six V-t runs, the dc runs coming from the cache)
      - 12.3
      - 6.2
-     - 371 s
+     - 4.3
+     - 260 s
    * - unit tests
      - 5.7
      - 5.9
-     - 356 s, 2140 passed and 20 listed misses
-   * - signoff ``spec`` (``vi`` and ``solver`` benches)
+     - 4.4
+     - 265 s, 2415 passed and 18 listed misses
+   * - signoff ``spec`` (since CI9 the ``vi``, ``solver`` and ``fixture`` benches)
      - 8.4
      - 10.3
-     - 620 s
-   * - signoff ``faults`` (three planted ``vi`` faults)
+     - 8.8
+     - 528 s
+   * - signoff ``faults`` (since CI9 four planted faults)
      - 16.0
      - 13.3
-     - 800 s
+     - 13.1
+     - 786 s
    * - all
      - 49.9
      - 48.8
-     - 2929 s
+     - 40.8
+     - 2445 s
 
-netcheck and the characterisation together took 17.4 minutes against 18.1, because the full netlist is now simulated once per corner and the typ V-t runs no longer wait on the transient-op fallback. The rest moves with the machine's load, because the two clones of CI4 and CI7 shared the machine with other runs on the remaining cores.
+netcheck and the characterisation together took 17.4 minutes in CI7 against 18.1 in CI4, because the full netlist is now simulated once per corner and the typ V-t runs no longer wait on the transient-op fallback. The stages move by one to three minutes between runs with the load on the other cores, which the stage runs of section 13 and other clones kept busy in CI7 and CI9. The ``fixture`` bench takes about 3 s of CPU per corner, and the ``rise_fall_exchanged`` fault writes the IBIS file again from ``build/raw`` and runs no transistor deck. The output-stage study of section 13 runs by hand and not in CI, and its unit tests run ngspice only on one- and two-finger decks.
 
-The signoff stage keys and the vi bench's point store of the step before are kept. signoff hands each bench a netlist file that includes the project's netlist by its absolute path, which differs in every copy, so the bench keys hash the included text, and the ``vi`` bench runs only the pins that a fault's tables add.
-
-The next step adds the ``fixture`` bench, about 3 s of CPU per corner, and the ``rise_fall_exchanged`` fault, whose build writes the IBIS file again from ``build/raw`` and needs no transistor run.
+The signoff stage keys and the vi bench's point store of the earlier steps are kept. signoff hands each bench a netlist file that includes the project's netlist by its absolute path, which differs in every copy, so the bench keys hash the included text, and the ``vi`` bench runs only the pins that a fault's tables add.
 
 11. Solver and timing bench
 ---------------------------
@@ -1468,7 +1480,7 @@ The table below gives, in mA, the current at 10, 50 and 90% of VDDIO forced on t
      - -1.099
      - 3.3
 
-As a second calculation, the table was played along the gate voltage of a joined run (each DRIVER port tied to its LEG port by a 0 V source, which is the uncut pad less the metal between the leg's gate pieces), from the edge to 90% of the gate's swing, and its charge compared with the charge that the joined run moved into the leg's gates plus the driver side's own capacitance, taken from an AC point at 10 MHz at each level. For the legs that an edge turns off the two agree within 9% (pd1 rising -0.7%, pd5 +8.4%, pd7 -4.7%, pd8 -0.3%, pu1 falling -0.2%, pu3 -0.1%, pu4 -0.7%). For the legs that it turns on they mostly do not: pd1 falling, the checked point with a limit of 20%, misses by -39.0% (0.884 pC from the table against 0.900 pC into the leg's gates and 0.548 pC for the driver side), and pd5 falling misses by -76.8%, pd7 by +19.7%, pd8 by -18.6%, pu1 rising by -32.7%, pu3 by -55.3% and pu4 by -0.9%. The table's charge for pd1 roughly equals the leg side's alone, so the driver side's capacitance from the AC point is one suspect, and a pre-driver whose current depends on how its gate got to a level, which a table over time and forced level cannot hold, is another. The gate nets of pd8 and pu3 also drive other devices (six and three), which forcing the net holds at the forced level. Forcing one kind of leg while the other stays joined changed every figure by less than 3 points against forcing all legs together. None of these causes was settled, so the pre-driver tables are measured but not yet held to the pad, and the command exits with an error on the miss.
+As a second calculation, the table was played along the gate voltage of a joined run (each DRIVER port tied to its LEG port by a 0 V source, which is the uncut pad less the metal between the leg's gate pieces), from the edge to 90% of the gate's swing, and its charge compared with the charge that the joined run moved into the leg's gates plus the driver side's own capacitance, taken from an AC point at 10 MHz at each level. For the legs that an edge turns off the two agree within 9% (pd1 rising -0.7%, pd5 +8.4%, pd7 -4.7%, pd8 -0.3%, pu1 falling -0.2%, pu3 -0.1%, pu4 -0.7%). For the legs that it turns on they mostly do not: pd1 falling, the checked point with a limit of 20%, misses by -39.0% (0.884 pC from the table against 0.900 pC into the leg's gates and 0.548 pC for the driver side), and pd5 falling misses by -76.8%, pd7 by +19.7%, pd8 by -18.6%, pu1 rising by -32.7%, pu3 by -55.3% and pu4 by -0.9%. The table's charge for pd1 roughly equals the leg side's alone, so the driver side's capacitance from the AC point is one suspect, and a pre-driver whose current depends on how its gate got to a level, which a table over time and forced level cannot hold, is another. The gate nets of pd8 and pu3 also drive other devices (six and three), which forcing the net holds at the forced level. Forcing one kind of leg while the other stays joined changed every figure by less than 3 points against forcing all legs together. Run G6, a study with scripts written for the purpose and not kept in the repository, found the cause for pd1. In DM = 110 the pre-driver of pd1 has a weak pull-up (about 0.012 mA) and a strong boost path, and the boost is released when the gate of pd8 rises past about 2 V, through a long-channel stack gated by pd8's gate net. The same node gates the boost of pd5 and pd8. Forcing the pull-down legs together held pd8 at pd1's level, so above about 1.8 V the table holds only the weak path. With pd1 forced alone and every other leg joined, the table followed the joined run's current within -1.7 to +0.5% from 3.3 to 15.9 ns, and the charge check came to +0.5%, with the driver side's charge taken from slow triangle ramps (0.620 to 0.624 pC from 0 to 2.97 V at 0.033 to 1.1 V/ns). The AC figure of run G4 (0.548 pC) is about 12% low because its AC source excites every pull-down DRIVER port in phase, which leaves out about 0.075 pC of coupling between the pull-down gate buses, and with it the pd1-alone check comes to +5.1%. In the joined run the boost releases at about 18 ns, after pd1 has passed 90% of its swing at 15.8 ns, so the joined falling edge holds no sign of a history effect for pd1 within about 2%. pd5, pd7, pd8 and the pull-up legs were not run alone. The pre-driver tables of run G4 are therefore not held to the pad, and the command exits with an error on the miss. Forcing one leg at a time with the others joined takes 7 legs, 2 edges and 15 levels, about 2.6 CPU hours at tt, or about 80 CPU minutes if the turn-off edges keep the grouped forcing, which already agrees within 9%. Whether pd8 releases pd1's boost inside pd1's swing at the timing loads, which would make the boost enable a state of the model, was not run.
 
 The four forced runs took 2675 s of CPU (673, 593, 506 and 750 s of analysis), about 22 wall minutes on 2 cores, and the joined run 96 s of analysis. This study runs by hand and not in CI.
 

@@ -36,8 +36,9 @@ LEVELS = (-0.1, 0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 1.
 # Legs forced together in one run, by kind. The legs of the other kind stay
 # joined to their pre-drivers, so their gates move as in the uncut pad.
 # Against runs with every leg forced at one level this moved the charge
-# check of every leg by less than 3 points, so it doubles the run time for
-# little, and the turn-on legs' miss does not come from the other kind.
+# check of every leg by less than 3 points. Forcing legs of one kind
+# together is not enough: pd8's gate releases the boost of pd1's pre-driver,
+# so a table of pd1 taken with pd8 forced at pd1's level misses the pad.
 GROUPS = {"pd": "NMOS", "pu": "PMOS"}
 
 # Transient window from the start of the OUT edge, s
