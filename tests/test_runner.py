@@ -398,3 +398,30 @@ def test_missing_included_file_fails(tmp_path):
         runner.included_text(tmp_path / "cells.spice")
     with pytest.raises(runner.RunError, match="cannot read"):
         runner.included_text(tmp_path / "nokit.spice")
+
+
+# -----------------------------------------------------------------------------
+# Run times from the log
+# -----------------------------------------------------------------------------
+
+def test_run_times_takes_the_last_report(tmp_path):
+    from handoffaudit.spice import output
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nTotal elapsed time (seconds) = 3.25\n"
+                   "Total analysis time (seconds) = 2.5\nTotal elapsed time (seconds) = 4.75\n")
+    assert output.run_times(log) == (4.75, 2.5)
+
+
+@pytest.mark.parametrize("text, missing", [
+    ("Total elapsed time (seconds) = 3.25\n", "analysis"),
+    ("Total analysis time (seconds) = 1.5\n", "elapsed"),
+    ("Total analysis time (seconds) = garbled\n", "analysis"),
+])
+def test_run_times_missing_fails(tmp_path, text, missing):
+    from handoffaudit.spice import output
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(output.TableError, match=f"no total {missing} time"):
+        output.run_times(log)
+    with pytest.raises(output.TableError, match="cannot read"):
+        output.run_times(tmp_path / "nokit.log")

@@ -2,9 +2,14 @@
 # output.py   Readers of ngspice wrdata output
 # =============================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
+
+# rusage lines of an ngspice log
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+ELAPSED_TIME  = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
 
 
 class TableError(Exception):
@@ -46,3 +51,19 @@ def read_wrdata(path):
     """Two-column wrdata file (sweep value, current); a header line is allowed."""
     data = read_numbers(path, 2, header=True)
     return data[:, 0], data[:, 1]
+
+
+def run_times(path):
+    """Elapsed and analysis seconds from the last rusage report of a log."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    found = {}
+    for name, pattern in (("analysis", ANALYSIS_TIME), ("elapsed", ELAPSED_TIME)):
+        matches = pattern.findall(text)
+        if not matches:
+            raise TableError(f"{path}: no total {name} time in the log")
+        found[name] = float(matches[-1])
+    return found["elapsed"], found["analysis"]

@@ -5,7 +5,6 @@
 import argparse
 import csv
 import dataclasses
-import re
 from collections import defaultdict
 from pathlib import Path
 
@@ -16,7 +15,7 @@ from handoffaudit.ibis.table import interpolate, interpolate_2d
 from handoffaudit.kit import corners as kit_corners
 from handoffaudit.kit.extract import device_nodes
 from handoffaudit.kit.netlist import CELL, logical_lines
-from handoffaudit.spice import runner
+from handoffaudit.spice import output, runner
 from handoffaudit.spice.output import TableError, read_numbers
 from handoffaudit.stage import cut
 from handoffaudit.stage import legs as stage_legs
@@ -65,8 +64,6 @@ HEADER     = ("gate_v", "pin_v", "current_a", "charge_c")
 VI_HEADER  = ("pin_v", "current_a")
 OFF_SUFFIX = "_off"
 
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-ELAPSED  = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
 
 
 class FingerError(LegError):
@@ -667,14 +664,11 @@ def worst(errors, *where):
 
 def log_times(path):
     """Analysis and elapsed seconds from a run's rusage lines."""
-    text = Path(path).read_text(errors="replace")
-    found = []
-    for pattern in (ANALYSIS, ELAPSED):
-        matches = pattern.findall(text)
-        if not matches:
-            raise FingerError(f"{path}: no {pattern.pattern.split(' (')[0].lower()} in the log")
-        found.append(float(matches[-1]))
-    return tuple(found)
+    try:
+        elapsed, analysis = output.run_times(path)
+    except TableError as error:
+        raise FingerError(str(error)) from None
+    return analysis, elapsed
 
 
 # -----------------------------------------------------------------------------

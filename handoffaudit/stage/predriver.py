@@ -5,7 +5,6 @@
 import argparse
 import csv
 import math
-import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ import numpy as np
 
 from handoffaudit.characterise import decks
 from handoffaudit.kit.netlist import NetlistError, kit_root
-from handoffaudit.spice import runner
+from handoffaudit.spice import output, runner
 from handoffaudit.spice.output import TableError, read_numbers
 from handoffaudit.stage import cut
 from handoffaudit.stage.legs import LegError
@@ -88,8 +87,6 @@ METHOD = "gear"
 
 CUT_FILE = "cut.spice"
 HEADER = ("time_s", "gate_v", "current_a")
-ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 
 
 class PredriverError(LegError):
@@ -642,11 +639,10 @@ def gate_loads(netlist_text, legs):
 # -----------------------------------------------------------------------------
 
 def log_times(path):
-    text = Path(path).read_text(errors="replace")
-    elapsed, analysis = ELAPSED.search(text), ANALYSIS.findall(text)
-    if not elapsed or not analysis:
-        raise PredriverError(f"{path}: no elapsed or analysis time in the log")
-    return float(elapsed.group(1)), float(analysis[-1])
+    try:
+        return output.run_times(path)
+    except TableError:
+        raise PredriverError(f"{path}: no elapsed or analysis time in the log") from None
 
 
 @dataclass(frozen=True)
