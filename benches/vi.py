@@ -135,11 +135,14 @@ def read_points(path, pins):
 
 POINT_DIGITS = 9
 
+# Start-up file of the reference runs: the kit's model setting
+SPICEINIT = decks.SPICEINIT + "set ngbehavior=hsa\n"
+
 
 def point_key(corner, header_text, netlist_text):
-    """Key of the point store: the deck without sweeps, header and netlist."""
+    """Key of the point store: start-up file, deck without sweeps, header and netlist."""
     empty = point_deck(corner, "HEADER", {})
-    return runner.cache_key(empty, header_text, netlist_text)
+    return runner.cache_key(SPICEINIT + empty, header_text, netlist_text)
 
 
 def read_store(path):
@@ -187,7 +190,7 @@ def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
         deck = point_deck(corner, header, missing)
         outputs = [f"points_{state}.txt" for state in missing]
         run = runner.Run(f"{corner.column}/points", work / "points", deck, outputs,
-                         [header_text, netlist_text], {".spiceinit": decks.SPICEINIT},
+                         [header_text, netlist_text], {".spiceinit": SPICEINIT},
                          {os.environ["SIGNOFF_HEADER"]: "HEADER",
                           os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
         paths = runner.execute_all([run], cache_dir=CACHE, jobs=1)[run.name]

@@ -336,6 +336,29 @@ def test_store_follows_the_netlist(store_setup, tt):
     assert len(calls) == 3
 
 
+def test_store_follows_the_startup_file(store_setup, tt, monkeypatch):
+    tmp_path, calls = store_setup
+    pins = {"low": np.array([0.1])}
+    bench.reference_currents(tt, "* header", "* netlist", pins, tmp_path / "a")
+    monkeypatch.setattr(bench, "SPICEINIT", bench.decks.SPICEINIT)
+    bench.reference_currents(tt, "* header", "* netlist", pins, tmp_path / "b")
+    assert len(calls) == 2
+
+
+def test_reference_runs_use_the_kit_setting(store_setup, tt, monkeypatch):
+    tmp_path, calls = store_setup
+    seen = []
+    pool = bench.runner.execute_all
+
+    def record(runs, **options):
+        seen.extend(runs)
+        return pool(runs, **options)
+    monkeypatch.setattr(bench.runner, "execute_all", record)
+    bench.reference_currents(tt, "* header", "* netlist", {"low": np.array([0.1])},
+                             tmp_path / "a")
+    assert "set ngbehavior=hsa" in seen[0].files[".spiceinit"].splitlines()
+
+
 @pytest.mark.parametrize("text", ["low,0.1\n", "low,0.1,x\n", "nokit,0.1,1e-3\n",
                                   "low,0.1,nan\n", "low,0.1,1e-3,4\n"])
 def test_garbled_store_fails(store_setup, tt, text):
