@@ -20,7 +20,10 @@ from handoffaudit.spice.output import read_numbers
 
 FLOOR = 5e-3
 GRID = 2.5e-3
-OP_POINTS = 40
+# Cost of a sweep's start, in swept points. Under the kit's setting ngspice
+# solves every point of a dc sweep from scratch, so a start costs nothing
+# beyond its own point.
+OP_POINTS = 0
 CACHE = Path("build") / "cache" / "bench"
 
 
@@ -64,11 +67,9 @@ def midpoints(table, column):
 def segments(pins, unit=GRID, op_cost=OP_POINTS):
     """DC segments (start, stop, step) that pass through every pin.
 
-    Every segment starts with an operating point solved from scratch, which
-    costs about as much as op_cost swept points (1.8 s against 0.045 s at
-    the tt corner), so neighbouring pins share a sweep on their common grid
-    where that is cheaper. A pin off the unit grid gets a one-point sweep of
-    its own.
+    A segment's start costs op_cost swept points beyond its own, so
+    neighbouring pins share a sweep on their common grid where that is
+    cheaper. A pin off the unit grid gets a one-point sweep of its own.
     """
     pins = np.unique(np.asarray(pins, float))
     scaled = pins / unit
@@ -113,9 +114,9 @@ def point_deck(corner, header, pins_by_state):
             f"{header}\n.temp {decks.volts(corner.temperature)}\n"
             f"{decks.pad_state(corner, 'low')}\n\n"
             "* pin source\nVPAD pad 0 0\n\n"
-            "* Every segment starts cold, where the first Newton run of an\n"
+            "* Every point starts cold, where the first Newton run of an\n"
             "* operating point always fails, so noopiter goes straight to gmin\n"
-            "* stepping and saves a third of each start.\n"
+            "* stepping.\n"
             ".options klu noopiter\n.control\nset num_threads=1\nset wr_singlescale\n"
             + "\n".join(lines) + "\nrusage all\nquit 0\n.endc\n.end\n")
 
@@ -135,8 +136,8 @@ def read_points(path, pins):
 
 POINT_DIGITS = 9
 
-# Start-up file of the reference runs: the kit's model setting
-SPICEINIT = decks.SPICEINIT + "set ngbehavior=hsa\n"
+# Start-up file of the reference runs, with the kit's model setting
+SPICEINIT = decks.SPICEINIT
 
 
 def point_key(corner, header_text, netlist_text):
@@ -170,6 +171,23 @@ def write_store(path, store):
     staging.replace(path)
 
 
+def chunks(pins_by_state, count):
+    """The pins split into at most count parts of near-equal size, in order.
+
+    Under the kit's setting every point is solved from a cold start, so
+    the parts run side by side without changing a current.
+    """
+    pairs = [(state, volts) for state, pins in pins_by_state.items() for volts in pins]
+    count = max(1, min(int(count), len(pairs)))
+    parts = []
+    for index in range(count):
+        part = {}
+        for state, volts in pairs[index * len(pairs) // count:(index + 1) * len(pairs) // count]:
+            part.setdefault(state, []).append(volts)
+        parts.append({state: np.array(pins) for state, pins in part.items()})
+    return [part for part in parts if part]
+
+
 def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
     """Fresh DC currents at every listed pin.
 
@@ -187,17 +205,20 @@ def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
     if missing:
         header = f".include \"{os.environ['SIGNOFF_HEADER']}\"\n" \
                  f".include \"{os.environ['SIGNOFF_NETLIST']}\""
-        deck = point_deck(corner, header, missing)
-        outputs = [f"points_{state}.txt" for state in missing]
-        run = runner.Run(f"{corner.column}/points", work / "points", deck, outputs,
-                         [header_text, netlist_text], {".spiceinit": SPICEINIT},
-                         {os.environ["SIGNOFF_HEADER"]: "HEADER",
-                          os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
-        paths = runner.execute_all([run], cache_dir=CACHE, jobs=1)[run.name]
-        for state, pins in missing.items():
-            currents = read_points(paths[f"points_{state}.txt"], pins)
-            for volts, amps in zip(pins, currents):
-                store[(state, round(float(volts), POINT_DIGITS))] = float(amps)
+        parts = chunks(missing, runner.worker_count())
+        runs = [runner.Run(f"{corner.column}/points_{index}", work / f"points_{index}",
+                           point_deck(corner, header, part),
+                           [f"points_{state}.txt" for state in part],
+                           [header_text, netlist_text], {".spiceinit": SPICEINIT},
+                           {os.environ["SIGNOFF_HEADER"]: "HEADER",
+                            os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
+                for index, part in enumerate(parts, start=1)]
+        results = runner.execute_all(runs, cache_dir=CACHE)
+        for run, part in zip(runs, parts):
+            for state, pins in part.items():
+                currents = read_points(results[run.name][f"points_{state}.txt"], pins)
+                for volts, amps in zip(pins, currents):
+                    store[(state, round(float(volts), POINT_DIGITS))] = float(amps)
         write_store(store_path, store)
     print(f"# vi points: {sum(len(pins) for pins in pins_by_state.values())} needed, "
           f"{sum(len(pins) for pins in missing.values())} run", file=sys.stderr)

@@ -38,7 +38,7 @@ The faults below were found in the plan of handoffaudit before it was built. Eac
    * - R5
      - The Max-corner DC sweeps needed gmin stepping at every point.
      - high
-     - The cause is the ``ngbehavior=hsa`` setting of signoff's own ngspice start-up file. Under it the tt sweep also steps gmin at every point and runs about 15 times slower, with currents that agree within 0.05% of max(\|I\|, 5 mA). The project's runs leave it out.
+     - The cause is the kit's ngspice setting ``ngbehavior=hsa``, under which ngspice solves every DC point from a cold start. The V-I currents come from slow pin ramps, which solve one operating point a segment (method section 3).
      - The gmin-stepping count and analysis time of every run in ``build/raw/COLUMN/timing.csv``, summarised in ``doc/results.rst``.
    * - R6
      - Rerunning the transistor references for every fault doubled the CI time, and a pool per fault could start 40 ngspice runs.
@@ -268,3 +268,8 @@ The faults below were raised against the plan once the solver, the extraction an
      - medium
      - The model is an ``[External Model]`` only in Verilog-A compiled by OpenVAF, and an ngspice deck stays the project's own playback model.
      - Not built yet (``design:gate_node_model``): the model and its compile in CI come with the gate-node model step.
+   * - R32
+     - The runs left the kit's ngspice setting out, and the ``[Pullup]`` tables missed the V-I row far below ground, by 22.3% at min (run H1).
+     - high
+     - Every run uses ``ngbehavior=hsa``.
+     - The ``vi`` bench, whose reference runs use the setting (``tests/test_bench_vi.py``).

@@ -60,7 +60,7 @@ Each IBIS column is one kit Liberty library of the pad. Its ``voltage_map`` give
 3. Runs
 -------
 
-Every corner is characterised by three ngspice runs, each in its own folder under ``build/runs/COLUMN/`` with one thread. Runs are cached by the hash of their deck, with the netlist's path replaced by its text, so a copy of the project reruns only what its change touched.
+Every corner is characterised by three ngspice runs, each in its own folder under ``build/runs/COLUMN/`` with one thread. Runs are cached by the hash of their deck and start-up file, with the netlist's path replaced by its text, so a copy of the project reruns only what its change touched. Every run uses the kit's ngspice setting (``ngbehavior=hsa``), which the kit's own start-up file sets for its models.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ Every corner is characterised by three ngspice runs, each in its own folder unde
      - Analyses
      - Gives
    * - dc
-     - DC sweeps of the pin from 0 V down to -8 V and up to 11 V in 50 mV steps, and from 0 to -1.2 V and from Vcc to Vcc + 1.2 V in 5 mV steps, with the driver low, high and off. AC at 1 MHz at 11 bias points from 0 V to Vcc, driver off. A pin ramp from 0 V to Vcc in 20 ns, driver off. OUT and then OE_N ramped to VCCD with PAD open.
+     - Pin ramps of 10 mV/us from 0 V down to -8 V and up to 11 V on a 50 mV grid, and from 0 to -1.2 V and from Vcc to Vcc + 1.2 V on a 5 mV grid, with the driver low, high and off. AC at 1 MHz at 11 bias points from 0 V to Vcc, driver off. A pin ramp from 0 V to Vcc in 20 ns, driver off. OUT and then OE_N ramped to VCCD with PAD open.
      - the four V-I tables and C_comp, and the full netlist's figures of the junction and pin checks of section 7.2
    * - vt_rising
      - OUT rises in 10 ps at t = 0, the pin drives 50 ohm to 0 V and then 50 ohm to Vcc, 600 ns each
@@ -79,7 +79,7 @@ Every corner is characterised by three ngspice runs, each in its own folder unde
      - the same with OUT falling
      - both ``[Falling Waveform]`` tables and the falling ``[Ramp]``
 
-The pin source sits behind a 100 uohm resistor in the dc run, which is opened to 1e12 ohm for the OUT and OE_N ramps. ``netcheck`` builds the same dc run as the reference build, so whichever of the two runs first leaves it in the cache for the other, and the full netlist is simulated once per corner.
+Under the kit's setting ngspice solves every point of a DC sweep from a cold start, about 3 s a point at the Max corner (run P2, results section 6.1), so the V-I currents come from transient ramps of the pin, which solve one operating point each. A time step covers at most half a grid step, and each grid point's current is interpolated between the two time points around it. A coarse ramp gives no points inside the two knee windows, which the 5 mV ramps cover. At 10 mV/us the driver-on pad's 285 pF at 1 MHz (results section 13.4) draws 2.9 uA, 0.06% of the 5 mA floor of the V-I row. The pin source sits behind a 100 uohm resistor in the dc run, which is opened to 1e12 ohm for the OUT and OE_N ramps. ``netcheck`` builds the same dc run as the reference build, so whichever of the two runs first leaves it in the cache for the other, and the full netlist is simulated once per corner.
 
 Every run must start from an operating point that the DC analysis found. A log that shows ngspice's transient-op fallback, or a source stepping that failed with no later success, fails the run with its folder named, as an error line in the log does, and a cached log is judged again. The V-t and timing decks run at reltol = 1e-4, where the typ operating point of the extracted pad fails under KLU, so these decks use Sparse 1.3 at typ and KLU at the other corners. Every other deck uses KLU. No deck uses a shunt option.
 
@@ -88,7 +88,7 @@ Every run must start from an operating point that the DC analysis found. A log t
 
 Each column is split at its own Vcc. Below Vcc the off-state current is the ``[GND Clamp]`` and the ``[POWER Clamp]`` is zero. Above Vcc the ``[GND Clamp]`` holds its value at Vcc and the ``[POWER Clamp]`` carries the rest. ``[Pulldown]`` and ``[Pullup]`` are the on-state currents less the off-state current, and ``[Pullup]`` and ``[POWER Clamp]`` are written against Vcc - V(pin).
 
-The four tables share one voltage axis from -5.5 to 11 V. Rows are chosen from every swept point of every column, greedily from the lowest voltage, so that linear interpolation stays within 1% or 50 uA of the swept current at every swept point of every column, and a table holds at most 100 rows.
+The four tables share one voltage axis from -5.5 to 11 V. Rows are chosen from every grid point of every column's ramps, greedily from the lowest voltage, so that linear interpolation stays within 1% or 50 uA of the ramp's current at every grid point of every column, and a table holds at most 100 rows.
 
 5. Waveforms and [Ramp]
 -----------------------

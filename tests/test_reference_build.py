@@ -177,7 +177,7 @@ def test_dc_deck_order(column):
     sweeps = [f"vi_{state}_{segment}.txt" for state in ("low", "high", "off")
               for segment in ("coarse_down", "coarse_up", "knee_gnd", "knee_power")]
     assert [(kind, name) for kind, name, _ in found] == (
-        [("dc", name) for name in sweeps] + [("ac", "ccomp.txt")] * decks.CCOMP_POINTS
+        [("tran", name) for name in sweeps] + [("ac", "ccomp.txt")] * decks.CCOMP_POINTS
         + [("tran", "ccomp_ramp.txt"), ("tran", "out_ramp.txt"), ("tran", "oe_n_ramp.txt")])
     assert decks.dc_outputs(corner) == sweeps + ["ccomp.txt", "ccomp_ramp.txt", "out_ramp.txt",
                                                  "oe_n_ramp.txt"]
@@ -189,10 +189,20 @@ def test_dc_deck_order(column):
         closed = name not in ("out_ramp.txt", "oe_n_ramp.txt")
         assert values.get("RPAD") == (study.R_CLOSED if closed else study.R_OPEN), name
         gains = {key: value for key, value in values.items() if key.startswith("E")}
-        wanted = {key: 0.0 for key in ("EPAD", "EOUT", "EOE_N") if key in gains}
+        wanted = {key: 0.0 for key in ("EPAD", "EOUT", "EOE_N", "ESWEEP") if key in gains}
         if name in ramps:
             wanted[ramps[name][0]] = pytest.approx(ramps[name][1])
+        if name in sweeps:
+            wanted["ESWEEP"] = pytest.approx(decks.RAMP_RATE if "_up" in name or "power" in name
+                                             else -decks.RAMP_RATE)
         assert gains == wanted, name
+
+    # each V-I ramp starts at its segment's first voltage
+    starts = {f"vi_{state}_{segment}.txt": start for state in ("low", "high", "off")
+              for segment, start, *_ in decks.sweep_segments(corner.vcc)}
+    for kind, name, values in found:
+        if name in starts:
+            assert values["VPAD"] == pytest.approx(starts[name]), name
 
     # C_comp points and ramp with the driver off and the input buffer disabled
     for kind, name, values in found:
@@ -208,11 +218,11 @@ def test_dc_deck_alters_no_pwl_source():
     text = decks.dc_deck(corners.load("typ"), "* header")
     pwl = {line.split()[0] for line in text.splitlines()
            if "pwl(" in line.lower() and not line.startswith("*")}
-    assert pwl == {"VUNIT"}
+    assert pwl == {"VUNIT", "VSWEEP"}
     altered = {line.split()[1] for line in text.splitlines() if line.startswith("alter ")}
     assert altered and not altered & pwl
     assert altered == {"RPAD", "VOUT_LEVEL", "VOE_N", "VINP_DIS", "VPAD", "EPAD", "EOUT",
-                       "EOE_N"}
+                       "EOE_N", "ESWEEP"}
 
 
 def test_dc_deck_order_check_sees_a_pwl_alter():

@@ -7,7 +7,7 @@ import pytest
 
 from handoffaudit.characterise import decks, vi
 from handoffaudit.ibis.table import interpolate
-from handoffaudit.spice.output import TableError, read_wrdata
+from handoffaudit.spice.output import TableError, read_ramp
 
 VCC = {"typ": 3.3, "min": 3.0, "max": 5.5}
 
@@ -45,8 +45,8 @@ def power_clamp(volts, column):
 
 
 def sweep_grid(vcc):
-    segments = [np.array(decks.segment_points(start, stop, step))
-                for _, start, stop, step in decks.sweep_segments(vcc)]
+    segments = [np.array(decks.segment_grid(name, start, stop, step, vcc))
+                for name, start, stop, step in decks.sweep_segments(vcc)]
     return vi.merge([(points, points) for points in segments]).voltage
 
 
@@ -252,28 +252,110 @@ def test_build_table_coverage(table, column, low, high, fails):
 # ngspice wrdata files and segment merge
 # -----------------------------------------------------------------------------
 
-def test_read_wrdata(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text("v-sweep -i(vpad)\n 0.0e+00  1.5e-03 \n\n 5.0e-02  2.5e-03 \n")
-    voltage, current = read_wrdata(path)
+def test_read_ramp(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text("time v(pin) current\n 0.0e+00 0.0e+00  1.5e-03 \n\n"
+                    " 5.0e-06 5.0e-02  2.5e-03 \n")
+    voltage, current = read_ramp(path)
     assert list(voltage) == [0.0, 0.05]
     assert list(current) == [1.5e-3, 2.5e-3]
 
 
 @pytest.mark.parametrize("text", [
     None,
-    "v i\n0 1e-3\n0.05 x2e-3\n",
-    "0 1e-3\n0.05 2e-3 7\n",
-    "v i\n0 1e-3\n",
-    "0 1e-3\n0.05 nan\n",
-    "0 1e-3\n0.05 inf\n",
+    "t v i\n0 0 1e-3\n5e-6 0.05 x2e-3\n",
+    "0 0 1e-3\n5e-6 0.05 2e-3 7\n",
+    "0 0 1e-3\n5e-6 2e-3\n",
+    "t v i\n0 0 1e-3\n",
+    "0 0 1e-3\n5e-6 0.05 nan\n",
+    "0 0 1e-3\n5e-6 inf 2e-3\n",
 ])
-def test_read_wrdata_bad(tmp_path, text):
-    path = tmp_path / "sweep.txt"
+def test_read_ramp_bad(tmp_path, text):
+    path = tmp_path / "ramp.txt"
     if text is not None:
         path.write_text(text)
     with pytest.raises(TableError):
-        read_wrdata(path)
+        read_ramp(path)
+
+
+# -----------------------------------------------------------------------------
+# Pin ramps on the sweep grid
+# -----------------------------------------------------------------------------
+
+def test_resample_ramp_on_and_between_points():
+    # falling ramp with uneven steps, current 2 V^2 + 1 mA
+    voltage = np.array([0.0, -0.01, -0.05, -0.09, -0.1])
+    current = 2 * voltage ** 2 + 1e-3
+    found = vi.resample_ramp(voltage, current, [0.0, -0.05, -0.1], 0.05)
+    assert found == pytest.approx([1e-3, 2 * 0.05 ** 2 + 1e-3, 2 * 0.1 ** 2 + 1e-3], rel=1e-12)
+    between = vi.resample_ramp(voltage, current, [-0.07], 0.05)
+    assert between == pytest.approx([(current[2] + current[3]) / 2], rel=1e-12)
+
+
+def test_resample_ramp_rising_and_falling_agree():
+    voltage = np.linspace(0.0, 1.0, 21)
+    current = np.exp(voltage)
+    grid = [0.0, 0.5, 0.525, 1.0]
+    rising = vi.resample_ramp(voltage, current, grid, 0.05)
+    falling = vi.resample_ramp(voltage[::-1], current[::-1], grid, 0.05)
+    assert rising == pytest.approx(falling, rel=1e-15)
+
+
+def test_resample_ramp_step_limit():
+    voltage = np.array([0.0, 0.05, 0.10004])
+    assert len(vi.resample_ramp(voltage, voltage, [0.1], 0.05)) == 1
+    wide = np.array([0.0, 0.05, 0.10006])
+    with pytest.raises(TableError, match="more than"):
+        vi.resample_ramp(wide, wide, [0.1], 0.05)
+
+
+@pytest.mark.parametrize("voltage, current, grid", [
+    ([0.0, 0.05, 0.04, 0.09], [1, 2, 3, 4], [0.05]),
+    ([0.0, 0.05, 0.05], [1, 2, 3], [0.05]),
+    ([0.0, 0.05], [1, 2, 3], [0.05]),
+    ([0.0], [1], [0.0]),
+    ([0.0, 0.05], [1, np.nan], [0.05]),
+    ([0.0, 0.05], [1, 2], [0.0500001]),
+    ([0.0, 0.05], [1, 2], [-0.0000001]),
+    ([0.0, 0.05], [1, 2], []),
+])
+def test_resample_ramp_bad(voltage, current, grid):
+    with pytest.raises(TableError):
+        vi.resample_ramp(voltage, current, grid, 0.05)
+
+
+def test_segment_grid_leaves_the_knees_to_the_knee_segments():
+    vcc = 3.3
+    grids = {name: decks.segment_grid(name, start, stop, step, vcc)
+             for name, start, stop, step in decks.sweep_segments(vcc)}
+    coarse = np.array(grids["coarse_down"] + grids["coarse_up"])
+    assert not np.any((coarse >= -1.2 - 1e-9) & (coarse <= 1e-9))
+    assert not np.any((coarse >= vcc - 1e-9) & (coarse <= vcc + 1.2 + 1e-9))
+    assert grids["coarse_down"][0] == pytest.approx(-1.25)
+    assert min(grids["coarse_down"]) == pytest.approx(decks.SWEEP_LOW)
+    assert grids["coarse_up"][0] == pytest.approx(0.05)
+    assert max(grids["coarse_up"]) == pytest.approx(decks.SWEEP_HIGH)
+    assert len(grids["knee_gnd"]) == len(grids["knee_power"]) == 241
+    merged = vi.merge([(np.array(grid), np.array(grid)) for grid in grids.values()])
+    assert np.all(np.diff(merged.voltage) > 0)
+    assert len(merged.voltage) == sum(len(grid) for grid in grids.values())
+
+
+def test_ramp_lines_limit_each_step_to_the_grid():
+    lines = decks.ramp_lines(0.0, -8.0, -0.05, "out.txt")
+    assert lines[0] == "alter VPAD dc = 0"
+    assert lines[1] == f"alter ESWEEP gain = {-decks.RAMP_RATE:g}"
+    words = lines[2].split()
+    step, stop, start, limit = (float(word) for word in words[1:])
+    assert stop * decks.RAMP_RATE == pytest.approx(8.0)
+    assert limit * decks.RAMP_RATE == pytest.approx(0.05 / decks.RAMP_SUBSTEPS)
+    assert step == limit and start == 0
+    assert lines[-1] == "wrdata out.txt v(pin) current"
+    rising = decks.ramp_lines(3.3, 4.5, 0.005, "out.txt")
+    assert rising[0] == "alter VPAD dc = 3.3"
+    assert float(rising[2].split()[-1]) * decks.RAMP_RATE == pytest.approx(
+        0.005 / decks.RAMP_SUBSTEPS)
+    assert float(rising[1].split()[-1]) == decks.RAMP_RATE
 
 
 def test_merge_sorts_and_drops_equal_voltage():

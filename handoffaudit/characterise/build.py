@@ -19,7 +19,7 @@ from handoffaudit.ibis.model import (COLUMNS, Component, Corners, IbisFile,
 from handoffaudit.kit import corners as kit_corners
 from handoffaudit.kit.netlist import CELL
 from handoffaudit.spice import runner
-from handoffaudit.spice.output import read_wrdata
+from handoffaudit.spice.output import read_ramp
 
 BUILD = Path("build")
 NETLIST = BUILD / "netlist" / f"{CELL}_extracted.spice"
@@ -111,12 +111,20 @@ def write_raw(corner, outputs, build=BUILD):
     paths = outputs["dc"]
     points = 0
     for state in decks.STATES:
-        segments = [read_wrdata(paths[f"vi_{state}_{name}.txt"])
-                    for name, *_ in decks.sweep_segments(corner.vcc)]
+        segments = []
+        for name, start, stop, step in decks.sweep_segments(corner.vcc):
+            path = paths[f"vi_{state}_{name}.txt"]
+            voltage, current = read_ramp(path)
+            grid = decks.segment_grid(name, start, stop, step, corner.vcc)
+            try:
+                segments.append((np.array(grid), vi.resample_ramp(voltage, current, grid,
+                                                                    decks.ramp_spacing(step))))
+            except vi.TableError as error:
+                raise BuildError(f"{path}: {error}") from error
+            points += len(voltage)
         sweep = vi.merge(segments)
         write_csv(folder / f"vi_{state}.csv", ("pin_v", "current_a"),
                   zip(sweep.voltage, sweep.current))
-        points += sum(len(segment[0]) for segment in segments)
     capacitance = read_ccomp(paths["ccomp.txt"], corner.vcc)
     write_csv(folder / "ccomp.csv", ("bias_v", "capacitance_f"),
               zip(decks.ccomp_biases(corner.vcc), capacitance))

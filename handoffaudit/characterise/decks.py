@@ -21,6 +21,14 @@ COARSE_STEP = 0.05
 KNEE_SPAN = 1.2
 KNEE_STEP = 0.005
 
+# Pin ramp of the V-I sweeps, volts per second, and its least count of time
+# steps a grid step. Under the kit's setting ngspice solves every point of a dc
+# sweep from scratch, about 3 s a point at max, so the pin is ramped in a
+# transient instead. The driver-on pad's 285 pF at 1 MHz draws 2.9 uA at
+# this rate.
+RAMP_RATE = 1e4
+RAMP_SUBSTEPS = 2
+
 # Bias points of the C_comp run
 CCOMP_POINTS = 11
 CCOMP_FREQUENCY = 1e6
@@ -38,11 +46,11 @@ PIN_STEP_LIMIT = 100e-12
 
 VOE_N_LINE = re.compile(r"^VOE_N\s+oe_n\s+0\s+\S+[ \t]*$", re.M)
 
-# ngspice start-up file of every run. signoff's own start-up file also sets
-# ngbehavior=hsa, which is left out here: under it every DC point of the pad
-# needs gmin stepping and a sweep runs about 15 times slower, for currents
-# that agree within 0.05% of max(|I|, 5 mA).
+# ngspice start-up file of every run. ngbehavior=hsa is the kit's own
+# setting, from the kit's start-up file, under which its model cards are
+# evaluated as they were written.
 SPICEINIT = """\
+set ngbehavior=hsa
 set ng_nomodcheck
 set norefvalue
 """
@@ -111,6 +119,40 @@ def segment_points(start, stop, step):
     return [start + index * step for index in range(count + 1)]
 
 
+def knee_windows(vcc):
+    return [(min(start, stop), max(start, stop)) for name, start, stop, _ in sweep_segments(vcc)
+            if name.startswith("knee")]
+
+
+def segment_grid(name, start, stop, step, vcc):
+    """Grid voltages that a segment gives the sweep.
+
+    A coarse segment crosses the knee windows, where its time points lie up
+    to 50 mV apart on a current that grows 2.2 times every 50 mV, so the
+    knee segments alone give the points inside them.
+    """
+    points = segment_points(start, stop, step)
+    if name.startswith("knee"):
+        return points
+    windows = knee_windows(vcc)
+    return [volts for volts in points
+            if not any(low - 1e-9 <= volts <= high + 1e-9 for low, high in windows)]
+
+
+def ramp_spacing(step):
+    """Greatest pin step between two time points of a V-I ramp."""
+    return abs(step) / RAMP_SUBSTEPS
+
+
+def ramp_lines(start, stop, step, output):
+    """One V-I segment as a pin ramp from start to stop."""
+    rate = RAMP_RATE if stop > start else -RAMP_RATE
+    limit = ramp_spacing(step) / RAMP_RATE
+    return [f"alter VPAD dc = {volts(start)}", f"alter ESWEEP gain = {rate:g}",
+            f"tran {limit:.6g} {abs(stop - start) / RAMP_RATE:.6g} 0 {limit:.6g}",
+            "let current = -i(VPAD)", f"wrdata {output} v(pin) current"]
+
+
 def ccomp_biases(vcc):
     return [vcc * index / (CCOMP_POINTS - 1) for index in range(CCOMP_POINTS)]
 
@@ -177,7 +219,7 @@ def pin_ramp_lines(corner):
 
 
 def dc_deck(corner, header):
-    """The V-I sweeps, C_comp and the OUT and OE_N ramps of one corner in one run.
+    """The V-I ramps, C_comp and the OUT and OE_N ramps of one corner in one run.
 
     Only VCVS gains, dc values and RPAD are altered between analyses,
     because an operating point after altering a pwl source failed on this
@@ -186,14 +228,14 @@ def dc_deck(corner, header):
     from handoffaudit.characterise import study
     lines = ["* pin source closed", f"alter RPAD = {study.R_CLOSED:g}"]
 
-    # V-I sweeps
+    # V-I ramps
     for state in STATES:
         out, oe_n = state_levels(corner, state)
         lines += [f"* {state}", f"alter VOUT_LEVEL dc = {volts(out)}",
                   f"alter VOE_N dc = {volts(oe_n)}"]
         for name, start, stop, step in sweep_segments(corner.vcc):
-            lines.append(f"dc VPAD {volts(start)} {volts(stop)} {volts(step)}")
-            lines.append(f"wrdata vi_{state}_{name}.txt -i(VPAD)")
+            lines += ramp_lines(start, stop, step, f"vi_{state}_{name}.txt")
+    lines += ["alter ESWEEP gain = 0", "alter VPAD dc = 0"]
 
     # The input buffer's Schmitt trigger draws a charge spike near its trip
     # points, which an AC bias point can land on, so C_comp is taken with

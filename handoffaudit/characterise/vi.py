@@ -53,6 +53,37 @@ def merge(segments, resolution=1e-7):
     return Sweep(voltage[keep], current[keep])
 
 
+RAMP_SLACK = 1e-3
+
+
+def resample_ramp(voltage, current, grid, spacing):
+    """Currents of one pin ramp at its grid voltages.
+
+    Each grid voltage is interpolated between the two ramp points around
+    it, which must lie at most spacing apart. ngspice's steps and printed
+    digits overrun the step limit by about 1e-6 of it, so 0.1% is allowed.
+    """
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    grid = np.asarray(grid, float)
+    if voltage.shape != current.shape or len(voltage) < 2 or len(grid) == 0:
+        raise TableError("a ramp needs two or more points and a grid")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise TableError("a ramp value is not finite")
+    if voltage[-1] < voltage[0]:
+        voltage, current = voltage[::-1], current[::-1]
+    steps = np.diff(voltage)
+    if np.any(steps <= 0):
+        raise TableError(f"the ramp turns back at {voltage[1:][np.argmin(steps)]:.6g} V")
+    if steps.max() > spacing * (1 + RAMP_SLACK):
+        raise TableError(f"ramp points {steps.max():.4g} V apart at "
+                         f"{voltage[np.argmax(steps)]:.6g} V, more than {spacing:g} V")
+    if grid.min() < voltage[0] - 1e-9 or grid.max() > voltage[-1] + 1e-9:
+        raise TableError(f"the ramp from {voltage[0]:.6g} to {voltage[-1]:.6g} V does not "
+                         f"cover the grid from {grid.min():.6g} to {grid.max():.6g} V")
+    return np.interp(grid, voltage, current)
+
+
 # -----------------------------------------------------------------------------
 # Clamp subtraction and split
 # -----------------------------------------------------------------------------

@@ -47,10 +47,10 @@ def read_numbers(path, columns, error=TableError, header=False, least=2):
     return data
 
 
-def read_wrdata(path):
-    """Two-column wrdata file (sweep value, current); a header line is allowed."""
-    data = read_numbers(path, 2, header=True)
-    return data[:, 0], data[:, 1]
+def read_ramp(path):
+    """Three-column wrdata file of a pin ramp (time, pin voltage, current)."""
+    data = read_numbers(path, 3, header=True)
+    return data[:, 1], data[:, 2]
 
 
 def run_times(path):
