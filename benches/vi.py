@@ -171,23 +171,6 @@ def write_store(path, store):
     staging.replace(path)
 
 
-def chunks(pins_by_state, count):
-    """The pins split into at most count parts of near-equal size, in order.
-
-    Under the kit's setting every point is solved from a cold start, so
-    the parts run side by side without changing a current.
-    """
-    pairs = [(state, volts) for state, pins in pins_by_state.items() for volts in pins]
-    count = max(1, min(int(count), len(pairs)))
-    parts = []
-    for index in range(count):
-        part = {}
-        for state, volts in pairs[index * len(pairs) // count:(index + 1) * len(pairs) // count]:
-            part.setdefault(state, []).append(volts)
-        parts.append({state: np.array(pins) for state, pins in part.items()})
-    return [part for part in parts if part]
-
-
 def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
     """Fresh DC currents at every listed pin.
 
@@ -205,20 +188,17 @@ def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
     if missing:
         header = f".include \"{os.environ['SIGNOFF_HEADER']}\"\n" \
                  f".include \"{os.environ['SIGNOFF_NETLIST']}\""
-        parts = chunks(missing, runner.worker_count())
-        runs = [runner.Run(f"{corner.column}/points_{index}", work / f"points_{index}",
-                           point_deck(corner, header, part),
-                           [f"points_{state}.txt" for state in part],
-                           [header_text, netlist_text], {".spiceinit": SPICEINIT},
-                           {os.environ["SIGNOFF_HEADER"]: "HEADER",
-                            os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
-                for index, part in enumerate(parts, start=1)]
-        results = runner.execute_all(runs, cache_dir=CACHE)
-        for run, part in zip(runs, parts):
-            for state, pins in part.items():
-                currents = read_points(results[run.name][f"points_{state}.txt"], pins)
-                for volts, amps in zip(pins, currents):
-                    store[(state, round(float(volts), POINT_DIGITS))] = float(amps)
+        deck = point_deck(corner, header, missing)
+        outputs = [f"points_{state}.txt" for state in missing]
+        run = runner.Run(f"{corner.column}/points", work / "points", deck, outputs,
+                         [header_text, netlist_text], {".spiceinit": SPICEINIT},
+                         {os.environ["SIGNOFF_HEADER"]: "HEADER",
+                          os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
+        paths = runner.execute_all([run], cache_dir=CACHE, jobs=1)[run.name]
+        for state, pins in missing.items():
+            currents = read_points(paths[f"points_{state}.txt"], pins)
+            for volts, amps in zip(pins, currents):
+                store[(state, round(float(volts), POINT_DIGITS))] = float(amps)
         write_store(store_path, store)
     print(f"# vi points: {sum(len(pins) for pins in pins_by_state.values())} needed, "
           f"{sum(len(pins) for pins in missing.values())} run", file=sys.stderr)

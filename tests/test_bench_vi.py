@@ -177,41 +177,6 @@ def test_segments_cost_limit():
     assert len(together) == 1
 
 
-@pytest.mark.parametrize("count", [1, 2, 3, 7, 50])
-def test_chunks_split_every_pin_once_in_order(count):
-    pins = {"low": np.array([0.1, 0.2, 0.3]), "high": np.array([0.4]),
-            "off": np.array([0.5, 0.6, 0.7])}
-    parts = bench.chunks(pins, count)
-    assert len(parts) == min(count, 7)
-    sizes = [sum(len(values) for values in part.values()) for part in parts]
-    assert max(sizes) - min(sizes) <= 1
-    joined = [(state, float(volts)) for part in parts for state, values in part.items()
-              for volts in values]
-    assert joined == [(state, float(volts)) for state, values in pins.items()
-                      for volts in values]
-
-
-def test_chunks_of_no_worker_is_one_part():
-    pins = {"off": np.array([0.5, 0.6])}
-    assert len(bench.chunks(pins, 0)) == 1
-
-
-def test_store_splits_the_runs_by_worker(store_setup, tt, monkeypatch):
-    tmp_path, calls = store_setup
-    seen = []
-    pool = bench.runner.execute_all
-
-    def record(runs, **options):
-        seen.append(len(runs))
-        return pool(runs, **options)
-    monkeypatch.setattr(bench.runner, "execute_all", record)
-    pins = {"low": np.array([0.1, 0.2]), "off": np.array([0.1, 0.3, 0.4])}
-    found = bench.reference_currents(tt, "* header", "* netlist", pins, tmp_path / "a")
-    assert seen == [2]
-    for state, values in pins.items():
-        assert found[state] == pytest.approx(analytic(state, values), rel=1e-12, abs=0)
-
-
 def test_point_deck_alters_each_state():
     corner = SimpleNamespace(column="typ", temperature=25, vccd=1.8, vcchib=1.8,
                              vddio=3.3, vddio_q=3.3, vdda=3.3, vswitch=3.3, vcc=3.3)
@@ -341,7 +306,6 @@ def store_setup(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "CACHE", tmp_path / "cache")
     calls = []
     monkeypatch.setattr(bench.runner, "execute_all", fake_pool(calls))
-    monkeypatch.setattr(bench.runner, "worker_count", lambda jobs=None: 2)
     return tmp_path, calls
 
 

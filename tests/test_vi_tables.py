@@ -290,6 +290,8 @@ def test_resample_ramp_on_and_between_points():
     assert found == pytest.approx([1e-3, 2 * 0.05 ** 2 + 1e-3, 2 * 0.1 ** 2 + 1e-3], rel=1e-12)
     between = vi.resample_ramp(voltage, current, [-0.07], 0.05)
     assert between == pytest.approx([(current[2] + current[3]) / 2], rel=1e-12)
+    last = vi.resample_ramp(voltage, current, [-0.0975], 0.05)
+    assert last == pytest.approx([0.25 * current[3] + 0.75 * current[4]], rel=1e-12)
 
 
 def test_resample_ramp_rising_and_falling_agree():
