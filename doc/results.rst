@@ -146,7 +146,7 @@ Every figure below comes from one of the runs listed here. The runs were made on
      - ``python3 -m benches.vi`` at each corner in the tree of run B7, with the bench of commit 8d6589d, whose reference runs use the kit's setting, ``SIGNOFF_HEADER`` holding the kit's ``.lib`` line of the corner and ``SIGNOFF_NETLIST`` the committed extracted netlist
      - the ``vi`` row of section 2 on tables built without the kit's setting
    * - P2
-     - the max dc deck cut to one state and one segment: a DC sweep of the high state from 0 to -5.5 V in 0.25 V steps with and without the kit's setting, and pin ramps of the same state under it at 10, 1 and 0.1 V/us with 50 mV time steps, and of the low state from 0 to 11 V and the high state from 0 to -8 V at 0.01 V/us with 50 and 12.5 mV time steps, from decks written for the purpose and not kept in the repository
+     - the max dc deck cut to one state and one segment, as a DC sweep of the high state from 0 to -5.5 V in 0.25 V steps with and without the kit's setting, and pin ramps of the same state under it at 10, 1 and 0.1 V/us with 50 mV time steps, and of the low state from 0 to 11 V and the high state from 0 to -8 V at 0.01 V/us with 50 and 12.5 mV time steps, from decks written for the purpose and not kept in the repository
      - the cost of the DC sweeps under the kit's setting and the pin ramps of method section 3
    * - B8
      - ``taskset -c 0-7 make check JOBS=6`` in a copy of the working tree with the kit's setting in every deck and the V-I ramps of method section 3. A first attempt with ``JOBS=4`` stopped in the build, whose spacing check did not yet allow for ngspice's printed digits, and its runs came from ``build/cache``
@@ -1049,7 +1049,7 @@ The ``timing`` bench holds the playback to the transistor pad. Run T5 gives the 
      - 1.1, 12.2
      - 0.6, 3.1
 
-Run T6 played the tables of run B6, which keep each run's crossings and are thinned to 0.1% of the swing (section 5), against the transistor references of run T5, and the truer tables did not bring the playback closer to the pad: the worst 20 to 80% error moved from 10.3 to 12.2% at typ, from 12.2 to 12.7% at min and from 9.6 to 9.9% at max. Run T7 plays the tables of run B8 against transistor references run again under the kit's setting. Its worst edge per load is given below. The worst 20 to 80% error is 12.3% at typ (falling into the 50 ohm line), 12.6% at min (falling into the 65 ohm line) and 9.8% at max (falling into 33 ohm), and the worst 50% error, falling into 33 ohm at every corner, is 4.6, 4.5 and 8.7%. The model's error stays above 5% on the falling edge's 20 to 80% time at every load but the 65 ohm line at max. The reference decks took 1007, 393 and 533 s of CPU for typ, min and max.
+Run T6 played the tables of run B6, which keep each run's crossings and are thinned to 0.1% of the swing (section 5), against the transistor references of run T5, and the truer tables did not bring the playback closer to the pad. Its worst 20 to 80% error moved from 10.3 to 12.2% at typ, from 12.2 to 12.7% at min and from 9.6 to 9.9% at max. Run T7 plays the tables of run B8 against transistor references run again under the kit's setting. Its worst edge per load is given below. The worst 20 to 80% error is 12.3% at typ (falling into the 50 ohm line), 12.6% at min (falling into the 65 ohm line) and 9.8% at max (falling into 33 ohm), and the worst 50% error, falling into 33 ohm at every corner, is 4.6, 4.5 and 8.7%. The model's error stays above 5% on the falling edge's 20 to 80% time at every load but the 65 ohm line at max. The reference decks took 1007, 393 and 533 s of CPU for typ, min and max.
 
 .. list-table::
    :header-rows: 1

@@ -131,6 +131,15 @@ def test_full_run_is_the_build_dc_run(typ, tmp_path):
         assert name in full.outputs
 
 
+def test_runs_start_with_the_longest_full_run(tmp_path):
+    loaded = {column: corners.load(column) for column in ("typ", "min", "max")}
+    runs = netcheck.netcheck_runs(loaded, COMMITTED, COMMITTED, tmp_path)
+    assert [run.name for run in runs] == ["max/full", "min/full", "typ/full",
+                                          "max/zeroed", "min/zeroed", "typ/zeroed"]
+    alone = netcheck.netcheck_runs({"typ": loaded["typ"]}, COMMITTED, COMMITTED, tmp_path)
+    assert [run.name for run in alone] == ["typ/full", "typ/zeroed"]
+
+
 def test_full_run_of_another_netlist_has_another_key(typ, tmp_path):
     other = tmp_path / "other.spice"
     other.write_text(committed() + "* nokit\n")

@@ -122,6 +122,20 @@ def full_run(name, corner, netlist, folder):
     return build.dc_run(corner, netlist, folder, name)
 
 
+def netcheck_runs(corners, netlist, zeroed, folder):
+    """The full runs, then the zeroed runs, each in the build's order of its dc runs.
+
+    The pool takes runs in order, and the full runs are the longest, so the
+    longest of them goes first and no core idles through the last one.
+    """
+    rank = {name: index for index, name in enumerate(build.RUN_ORDER)}
+    order = sorted(corners, key=lambda column: rank.get(f"{column}/dc", len(rank)))
+    runs = [full_run(f"{column}/full", corners[column], netlist, folder / column / "full")
+            for column in order]
+    return runs + [check_run(f"{column}/zeroed", corners[column], zeroed,
+                             folder / column / "zeroed") for column in order]
+
+
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
@@ -328,11 +342,7 @@ def run_netcheck(netlist, columns, jobs=None, build_dir=BUILD, stream=sys.stdout
             raise NetcheckError(f"{column}: hand calculation: {error}") from None
         kit_pins[column] = {pin: liberty.pin_capacitance(column, pin) for pin in PINS}
 
-    # the DC runs first, as they are the longest
-    runs = [full_run(f"{column}/full", corner, netlist, folder / column / "full")
-            for column, corner in corners.items()]
-    runs += [check_run(f"{column}/zeroed", corner, zeroed, folder / column / "zeroed")
-             for column, corner in corners.items()]
+    runs = netcheck_runs(corners, netlist, zeroed, folder)
     results = runner.execute_all(runs, cache_dir=build_dir / "cache", jobs=jobs)
 
     rows, failures = [], []
