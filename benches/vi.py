@@ -136,6 +136,10 @@ def read_points(path, pins):
 
 POINT_DIGITS = 9
 
+# ngspice runs a corner's points are split into. signoff runs as many
+# bench commands at once as it has cores, so the split is by count.
+POINT_RUNS = 2
+
 # Start-up file of the reference runs, with the kit's model setting
 SPICEINIT = decks.SPICEINIT
 
@@ -171,6 +175,23 @@ def write_store(path, store):
     staging.replace(path)
 
 
+def chunks(pins_by_state, count):
+    """The pins split into at most count parts of near-equal size, in order.
+
+    Under the kit's setting every point is solved from a cold start, so
+    the parts run side by side without changing a current.
+    """
+    pairs = [(state, volts) for state, pins in pins_by_state.items() for volts in pins]
+    count = max(1, min(int(count), len(pairs)))
+    parts = []
+    for index in range(count):
+        part = {}
+        for state, volts in pairs[index * len(pairs) // count:(index + 1) * len(pairs) // count]:
+            part.setdefault(state, []).append(volts)
+        parts.append({state: np.array(pins) for state, pins in part.items()})
+    return [part for part in parts if part]
+
+
 def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
     """Fresh DC currents at every listed pin.
 
@@ -188,17 +209,20 @@ def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
     if missing:
         header = f".include \"{os.environ['SIGNOFF_HEADER']}\"\n" \
                  f".include \"{os.environ['SIGNOFF_NETLIST']}\""
-        deck = point_deck(corner, header, missing)
-        outputs = [f"points_{state}.txt" for state in missing]
-        run = runner.Run(f"{corner.column}/points", work / "points", deck, outputs,
-                         [header_text, netlist_text], {".spiceinit": SPICEINIT},
-                         {os.environ["SIGNOFF_HEADER"]: "HEADER",
-                          os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
-        paths = runner.execute_all([run], cache_dir=CACHE, jobs=1)[run.name]
-        for state, pins in missing.items():
-            currents = read_points(paths[f"points_{state}.txt"], pins)
-            for volts, amps in zip(pins, currents):
-                store[(state, round(float(volts), POINT_DIGITS))] = float(amps)
+        parts = chunks(missing, POINT_RUNS)
+        runs = [runner.Run(f"{corner.column}/points_{index}", work / f"points_{index}",
+                           point_deck(corner, header, part),
+                           [f"points_{state}.txt" for state in part],
+                           [header_text, netlist_text], {".spiceinit": SPICEINIT},
+                           {os.environ["SIGNOFF_HEADER"]: "HEADER",
+                            os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
+                for index, part in enumerate(parts, start=1)]
+        results = runner.execute_all(runs, cache_dir=CACHE, jobs=POINT_RUNS)
+        for run, part in zip(runs, parts):
+            for state, pins in part.items():
+                currents = read_points(results[run.name][f"points_{state}.txt"], pins)
+                for volts, amps in zip(pins, currents):
+                    store[(state, round(float(volts), POINT_DIGITS))] = float(amps)
         write_store(store_path, store)
     print(f"# vi points: {sum(len(pins) for pins in pins_by_state.values())} needed, "
           f"{sum(len(pins) for pins in missing.values())} run", file=sys.stderr)
@@ -212,6 +236,20 @@ def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
 # Comparison
 # -----------------------------------------------------------------------------
 
+def off_used(table_name, pins, vcc):
+    """Pins whose off-state current a table's reference takes.
+
+    Above Vcc the [GND Clamp] holds its value at Vcc, and up to Vcc the
+    [POWER Clamp] is zero, so neither takes the off current there.
+    """
+    pins = np.round(np.asarray(pins, float), 9)
+    if table_name == "gnd_clamp":
+        return pins <= round(vcc, 9)
+    if table_name == "power_clamp":
+        return pins > round(vcc, 9)
+    return np.ones(pins.shape, bool)
+
+
 def compare(model, corner, currents_at):
     """Error of every midpoint of every table; rows for the report."""
     vcc = corner.vcc
@@ -222,16 +260,18 @@ def compare(model, corner, currents_at):
             raise BenchError(f"[{table_name}] is missing")
         axis, values = midpoints(table, corner.column)
         pins = table_pins(model, table_name, axis, corner.column)
-        off = currents_at("off", pins)
+        used = off_used(table_name, pins, vcc)
+        off = np.full(pins.shape, np.nan)
+        off[used] = currents_at("off", pins[used])
         off_vcc = currents_at("off", np.array([vcc]))[0]
         if table_name == "pulldown":
             reference = currents_at("low", pins) - off
         elif table_name == "pullup":
             reference = currents_at("high", pins) - off
         elif table_name == "gnd_clamp":
-            reference = np.where(pins > vcc, off_vcc, off)
+            reference = np.where(used, off, off_vcc)
         else:
-            reference = np.where(pins > vcc, off - off_vcc, 0.0)
+            reference = np.where(used, off - off_vcc, 0.0)
         errors = error_pct(values, reference)
         rows.extend(zip([table_name] * len(axis), axis, pins, values, reference, errors))
     return rows
@@ -242,7 +282,7 @@ def pins_needed(model, corner):
     for table_name in vi.TABLES:
         axis, _ = midpoints(getattr(model, table_name), corner.column)
         pins = np.round(table_pins(model, table_name, axis, corner.column), 9)
-        needed["off"].update(pins)
+        needed["off"].update(pins[off_used(table_name, pins, corner.vcc)])
         if table_name == "pulldown":
             needed["low"].update(pins)
         if table_name == "pullup":

@@ -177,6 +177,41 @@ def test_segments_cost_limit():
     assert len(together) == 1
 
 
+@pytest.mark.parametrize("count", [1, 2, 3, 7, 50])
+def test_chunks_split_every_pin_once_in_order(count):
+    pins = {"low": np.array([0.1, 0.2, 0.3]), "high": np.array([0.4]),
+            "off": np.array([0.5, 0.6, 0.7])}
+    parts = bench.chunks(pins, count)
+    assert len(parts) == min(count, 7)
+    sizes = [sum(len(values) for values in part.values()) for part in parts]
+    assert max(sizes) - min(sizes) <= 1
+    joined = [(state, float(volts)) for part in parts for state, values in part.items()
+              for volts in values]
+    assert joined == [(state, float(volts)) for state, values in pins.items()
+                      for volts in values]
+
+
+def test_chunks_of_no_worker_is_one_part():
+    pins = {"off": np.array([0.5, 0.6])}
+    assert len(bench.chunks(pins, 0)) == 1
+
+
+def test_store_splits_the_runs_by_count(store_setup, tt, monkeypatch):
+    tmp_path, calls = store_setup
+    seen = []
+    pool = bench.runner.execute_all
+
+    def record(runs, **options):
+        seen.append(len(runs))
+        return pool(runs, **options)
+    monkeypatch.setattr(bench.runner, "execute_all", record)
+    pins = {"low": np.array([0.1, 0.2]), "off": np.array([0.1, 0.3, 0.4])}
+    found = bench.reference_currents(tt, "* header", "* netlist", pins, tmp_path / "a")
+    assert seen == [bench.POINT_RUNS]
+    for state, values in pins.items():
+        assert found[state] == pytest.approx(analytic(state, values), rel=1e-12, abs=0)
+
+
 def test_point_deck_alters_each_state():
     corner = SimpleNamespace(column="typ", temperature=25, vccd=1.8, vcchib=1.8,
                              vddio=3.3, vddio_q=3.3, vdda=3.3, vswitch=3.3, vcc=3.3)
@@ -234,8 +269,30 @@ def test_pins_needed():
     needed = bench.pins_needed(make_model(), CORNER)
     assert needed["low"].tolist() == PINS["pulldown"]
     assert needed["high"].tolist() == sorted(PINS["pullup"])
-    every = sorted({pin for pins in PINS.values() for pin in pins} | {VCC})
-    assert needed["off"].tolist() == pytest.approx(every, abs=1e-9)
+    # the GND clamp above Vcc and the POWER clamp up to Vcc take no off current
+    used = set(PINS["pulldown"]) | set(PINS["pullup"]) | {0.5, 3.8, VCC}
+    assert needed["off"].tolist() == pytest.approx(sorted(used), abs=1e-9)
+
+
+def test_compare_asks_only_for_the_pins_needed():
+    model = make_model()
+    needed = bench.pins_needed(model, CORNER)
+
+    def currents_at(state, pins):
+        for volts in np.round(pins, 9):
+            assert np.any(np.abs(needed[state] - volts) < 1e-9), (state, volts)
+        return analytic(state, pins)
+    rows = bench.compare(model, CORNER, currents_at)
+    assert max(row[5] for row in rows) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("table, volts, used", [
+    ("gnd_clamp", VCC, True), ("gnd_clamp", VCC + 1e-8, False),
+    ("power_clamp", VCC, False), ("power_clamp", VCC + 1e-8, True),
+    ("pulldown", VCC + 1e-8, True), ("pullup", -1.0, True),
+])
+def test_off_used_at_vcc(table, volts, used):
+    assert bench.off_used(table, np.array([volts]), VCC).tolist() == [used]
 
 
 @pytest.mark.parametrize("larger, smaller", [("pulldown", "power_clamp"),
@@ -275,6 +332,7 @@ def tt():
 def fake_pool(calls):
     """Stands in for ngspice: writes each state's sweep with analytic currents."""
     def execute_all(runs, cache_dir=None, jobs=None):
+        assert jobs is not None and len(runs) <= jobs
         calls.append("\n".join(run.deck for run in runs))
         results = {}
         for run in runs:
