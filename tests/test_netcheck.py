@@ -110,10 +110,14 @@ def test_deck(typ):
 
 def test_zeroed_deck_ramp_is_the_dc_run_ramp(typ):
     # the junction figure is the difference of the two ramps, so both runs
-    # must take the same ramp
+    # must take the same ramp under the same options
     ramp = "\n".join(decks.ccomp_ramp_lines(typ)) + "\n"
     assert ramp in netcheck.deck(typ, "* header")
     assert ramp in decks.dc_deck(typ, "* header")
+    options = [line for line in decks.dc_deck(typ, "* header").splitlines()
+               if line.startswith(".options")]
+    assert options == [".options klu abstol=1e-10"]
+    assert options[0] + "\n" in netcheck.deck(typ, "* header")
     assert netcheck.state(typ) == decks.ramp_state(typ)
 
 

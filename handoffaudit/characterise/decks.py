@@ -29,6 +29,11 @@ KNEE_STEP = 0.005
 RAMP_RATE = 1e4
 RAMP_SUBSTEPS = 2
 
+# Absolute current tolerance of the dc run and its zeroed copy. At
+# ngspice's 1 pA the max column's knee ramps took three times as long, for
+# currents within 0.09% of max(|I|, 5 mA) of these.
+DC_ABSTOL = 1e-10
+
 # Bias points of the C_comp run
 CCOMP_POINTS = 11
 CCOMP_FREQUENCY = 1e6
@@ -255,7 +260,7 @@ def dc_deck(corner, header):
     return template("pad_dc.sp").substitute(
         column=corner.column, header=header, temp=volts(corner.temperature),
         state=ramp_state(corner), ramp_time=f"{study.RAMP_TIME:g}",
-        r_open=f"{study.R_OPEN:g}", analyses="\n".join(lines))
+        r_open=f"{study.R_OPEN:g}", abstol=f"{DC_ABSTOL:g}", analyses="\n".join(lines))
 
 
 def ccomp_ramp_deck(corner, header, start, stop, rise=20e-9, step=20e-12):

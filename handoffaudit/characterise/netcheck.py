@@ -53,7 +53,7 @@ RPAD     pad      pin       ${r_open}
 VPAD     pin      pad_step  dc 0 ac 1
 EPAD     pad_step 0         unit 0 0
 
-.options klu
+.options klu abstol=${abstol}
 .control
 set num_threads=1
 set wr_singlescale
@@ -90,7 +90,7 @@ def deck(corner, header):
         column=corner.column or corner.library, header=header,
         temp=decks.volts(corner.temperature), state=state(corner),
         ramp_time=f"{study.RAMP_TIME:g}", r_open=f"{study.R_OPEN:g}",
-        analyses="\n".join(ccomp_lines(corner)))
+        abstol=f"{decks.DC_ABSTOL:g}", analyses="\n".join(ccomp_lines(corner)))
 
 
 def outputs():

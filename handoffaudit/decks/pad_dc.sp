@@ -18,7 +18,7 @@ VPAD     pin      pad_step  dc 0 ac 1
 EPAD     pad_step pad_sweep unit 0 0
 ESWEEP   pad_sweep 0        sweep 0 0
 
-.options klu
+.options klu abstol=${abstol}
 .control
 set num_threads=1
 set wr_singlescale
