@@ -269,7 +269,7 @@ The faults below were raised against the plan once the solver, the extraction an
      - The model is an ``[External Model]`` only in Verilog-A compiled by OpenVAF, and an ngspice deck stays the project's own playback model.
      - Not built yet (``design:gate_node_model``): the model and its compile in CI come with the gate-node model step.
    * - R32
-     - The runs left the kit's ngspice setting out, and the ``[Pullup]`` tables missed the V-I row far below ground, by 22.3% at min (run H1).
+     - The runs left the kit's ngspice setting out, and ``[Pullup]`` missed the V-I row far below ground by 22% at min and max (run H1).
      - high
      - Every run uses ``ngbehavior=hsa``.
-     - The ``vi`` bench, whose reference runs use the setting (``tests/test_bench_vi.py``).
+     - The ``vi`` bench's reference runs under the setting (``tests/test_bench_vi.py``).

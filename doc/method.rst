@@ -79,7 +79,7 @@ Every corner is characterised by three ngspice runs, each in its own folder unde
      - the same with OUT falling
      - both ``[Falling Waveform]`` tables and the falling ``[Ramp]``
 
-Under the kit's setting ngspice solves every point of a DC sweep from a cold start, about 3 s a point at the Max corner (run P2, results section 6.1), so the V-I currents come from transient ramps of the pin, which solve one operating point each. A time step covers at most half a grid step, and each grid point's current is interpolated between the two time points around it. A coarse ramp gives no points inside the two knee windows, which the 5 mV ramps cover. At 10 mV/us the driver-on pad's 285 pF at 1 MHz (results section 13.4) draws 2.9 uA, 0.06% of the 5 mA floor of the V-I row. The pin source sits behind a 100 uohm resistor in the dc run, which is opened to 1e12 ohm for the OUT and OE_N ramps. ``netcheck`` builds the same dc run as the reference build, so whichever of the two runs first leaves it in the cache for the other, and the full netlist is simulated once per corner.
+Under the kit's setting ngspice solves every point of a DC sweep from a cold start, about 3 s a point at the Max corner (run P2, results section 6.1), so the V-I currents come from transient ramps of the pin, which solve one operating point each. A time step covers at most half a grid step, and each grid point's current is interpolated between the two time points around it. A coarse ramp gives no points inside the two knee windows, which the 5 mV ramps cover. At 10 mV/us the driver-on pad's 285 pF at 1 MHz (results section 13.4) draws 2.9 uA, 0.06% of the 5 mA floor of the V-I row. The dc run and the zeroed copy of ``netcheck`` run at an absolute current tolerance of 1e-10 A, as the V-t runs do. At ngspice's default of 1 pA the max column's knee ramps took three times as long, for currents within 0.09% of max(\|I\|, 5 mA) of these (run P4, results section 6.1). The pin source sits behind a 100 uohm resistor in the dc run, which is opened to 1e12 ohm for the OUT and OE_N ramps. ``netcheck`` builds the same dc run as the reference build, so whichever of the two runs first leaves it in the cache for the other, and the full netlist is simulated once per corner.
 
 Every run must start from an operating point that the DC analysis found. A log that shows ngspice's transient-op fallback, or a source stepping that failed with no later success, fails the run with its folder named, as an error line in the log does, and a cached log is judged again. The V-t and timing decks run at reltol = 1e-4, where the typ operating point of the extracted pad fails under KLU, so these decks use Sparse 1.3 at typ and KLU at the other corners. Every other deck uses KLU. No deck uses a shunt option.
 

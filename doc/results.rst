@@ -143,25 +143,37 @@ Every figure below comes from one of the runs listed here. The runs were made on
      - ``taskset -c 2-7 make check JOBS=6`` on a clean clone of commit 5327a6d, whose start-up file leaves the kit's setting out
      - the tables that run H1 judges
    * - H1
-     - ``python3 -m benches.vi`` at each corner in the tree of run B7, with the bench of commit 8d6589d, whose reference runs use the kit's setting, ``SIGNOFF_HEADER`` holding the kit's ``.lib`` line of the corner and ``SIGNOFF_NETLIST`` the committed extracted netlist
+     - ``python3 -m benches.vi`` at each corner in the tree of run B7, with the bench of commit 8d6589d, whose reference runs use the kit's setting, ``SIGNOFF_HEADER`` holding the kit's ``.lib`` line of the corner and ``SIGNOFF_NETLIST`` the committed extracted netlist. Its first max run was stopped by the kernel for lack of memory while other runs used the machine, and the max column was run again with the bench of commit 8005bf7 and the start-up file of commit 8d6589d, whose points are solved alike, one at a time from a cold start
      - the ``vi`` row of section 2 on tables built without the kit's setting
    * - P2
      - the max dc deck cut to one state and one segment, as a DC sweep of the high state from 0 to -5.5 V in 0.25 V steps with and without the kit's setting, and pin ramps of the same state under it at 10, 1 and 0.1 V/us with 50 mV time steps, and of the low state from 0 to 11 V and the high state from 0 to -8 V at 0.01 V/us with 50 and 12.5 mV time steps, from decks written for the purpose and not kept in the repository
      - the cost of the DC sweeps under the kit's setting and the pin ramps of method section 3
    * - B8
      - ``taskset -c 0-7 make check JOBS=6`` in a copy of the working tree with the kit's setting in every deck and the V-I ramps of method section 3. A first attempt with ``JOBS=4`` stopped in the build, whose spacing check did not yet allow for ngspice's printed digits, and its runs came from ``build/cache``
-     - the reference of sections 2, 4 and 5, and the sample ``tests/cases/handed_pulldown_length.ibs``, written again by its generator
+     - the tables that run P4 started from
    * - V1
      - ``python3 -m benches.vi``, ``benches.fixture`` and ``benches.solver`` at each corner in the tree of run B8, with the headers of run H1
-     - the ``vi``, ``fixture`` and ``solver`` rows of sections 2, 5.1 and 11
+     - the ``vi``, ``fixture`` and ``solver`` figures of run B8
    * - T7
      - ``python3 -m benches.timing`` at each corner in the tree of run B8, with the headers of run H1, whose transistor references ran again under the kit's setting
+     - the transistor references of section 11
+   * - P4
+     - the max dc deck of run B8 with ``abstol=1e-10`` and without it, one ngspice run each on its own core, at the same time
+     - the absolute current tolerance of the dc run, method section 3
+   * - B9
+     - ``taskset -c 0-7 make check JOBS=6`` in a copy of the working tree with the dc run's absolute current tolerance at 1e-10 A, whose V-t runs came from ``build/cache`` of run B8
+     - the reference of sections 2, 4 and 5, and the sample ``tests/cases/handed_pulldown_length.ibs``, written again by its generator
+   * - V2
+     - ``python3 -m benches.vi``, ``benches.fixture`` and ``benches.solver`` at each corner in the tree of run B9, with the headers of run H1
+     - the ``vi``, ``fixture`` and ``solver`` rows of sections 2, 5.1 and 11
+   * - T8
+     - ``python3 -m benches.timing`` at each corner in the tree of run B9, whose transistor references came from ``build/cache`` of run T7
      - the playback of section 11
 
 2. V-I tables
 -------------
 
-The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B8, and the ``vi_error_pct`` figure of run V1. The figure is 100 \|dI\| / max(\|I\|, 5 mA) at the midpoint of every interval of every table, against a fresh DC run of the committed extracted netlist, and its limit is 2.
+The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B9, and the ``vi_error_pct`` figure of run V2. The figure is 100 \|dI\| / max(\|I\|, 5 mA) at the midpoint of every interval of every table, against a fresh DC run of the committed extracted netlist, and its limit is 2.
 
 .. list-table::
    :header-rows: 1
@@ -178,9 +190,9 @@ The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B
      - 35
      - 100
    * - ``[Pullup]`` rows
-     - 37
-     - 37
-     - 37
+     - 36
+     - 36
+     - 36
      - 100
    * - ``[GND Clamp]`` rows
      - 41
@@ -195,12 +207,12 @@ The table below gives the size of each V-I table of ``gpio_dm110_fast`` in run B
    * - ``vi_error_pct``
      - 1.05
      - 1.06
-     - 1.41
+     - 1.32
      - 2
 
 The three columns of a table share one voltage axis from -5.5 to 11 V, so the row counts are equal by construction. Rows are chosen to stay within 1% or 50 uA of the ramps' current, half the limit, so figures near 1% are expected where the current bends between grid points. The worst points lie in the clamp knees: ``[GND Clamp]`` at -0.67 V (typ) and -0.55 V (min), and ``[Pullup]`` at a table voltage of -1.22 V (max).
 
-Run H1 held the tables of run B7, which were built without the kit's setting, to reference runs under it. They gave 1.02 at typ and 22.28 at min, whose worst point was ``[Pullup]`` at a table voltage of 10.93 V, -75.0 mA against -96.5 mA. In run P2 the max high-state current, the pull-up's and the clamps' together, was -96.43 mA at 0 V and -6367.8 mA at -5.5 V without the setting, and -95.63 and -6306.7 mA with it.
+Run H1 held the tables of run B7, which were built without the kit's setting, to reference runs under it. They gave 1.02 at typ, 22.28 at min and 22.13 at max. The worst points of min and max were both ``[Pullup]`` at a table voltage of 10.93 V, -75.0 mA against -96.5 mA at min and -322.1 mA against -263.8 mA at max. In run P2 the max high-state current, the pull-up's and the clamps' together, was -96.43 mA at 0 V and -6367.8 mA at -5.5 V without the setting, and -95.63 and -6306.7 mA with it.
 
 3. Clamp order
 --------------
@@ -210,7 +222,7 @@ The off-state current at a pin voltage of -0.8 V (run K1) is -110.7 mA at tt, -9
 4. C_comp
 ---------
 
-C_comp is the charge over swing from 0 V to Vcc with the driver off and the input buffer disabled (INP_DIS high), from the AC run at 1 MHz at 11 bias points (run B8, which gives the figures of run B5 to the four digits below). Run B3 gave 1.9465, 1.9922 and 1.8764 pF before the pin source of the dc run moved behind 100 uohm (method section 3), which moved the AC point at 0 V by 0.5% at tt. The typ column holds the tt corner's own value, the min column the least and the max column the greatest of the three corners. The kit Liberty gives the PAD pin 1.117 pF (tt), 1.163 pF (ss) and 1.048 pF (ff), and section 7 compares it with the extracted netlist's figure.
+C_comp is the charge over swing from 0 V to Vcc with the driver off and the input buffer disabled (INP_DIS high), from the AC run at 1 MHz at 11 bias points (run B9, which gives the figures of run B5 to the four digits below). Run B3 gave 1.9465, 1.9922 and 1.8764 pF before the pin source of the dc run moved behind 100 uohm (method section 3), which moved the AC point at 0 V by 0.5% at tt. The typ column holds the tt corner's own value, the min column the least and the max column the greatest of the three corners. The kit Liberty gives the PAD pin 1.117 pF (tt), 1.163 pF (ss) and 1.048 pF (ff), and section 7 compares it with the extracted netlist's figure.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +232,7 @@ C_comp is the charge over swing from 0 V to Vcc with the driver off and the inpu
      - tt corner
      - ss corner
      - ff corner
-   * - C_comp (pF, B8)
+   * - C_comp (pF, B9)
      - 1.9471
      - 1.9948
      - 1.8765
@@ -229,12 +241,12 @@ C_comp is the charge over swing from 0 V to Vcc with the driver off and the inpu
      - Max
      - Min
 
-As a second simulation, the driver-off ramp of the pin from 0 V to Vcc of runs N1, B5 and B8 gives 1.9624, 1.9881 and 1.8975 pF as charge over swing, within 1.2% of the AC figures, and the unit test holds the two within 5% at tt. Run B2 on the schematic netlist gave 0.5726, 0.5690 and 0.5754 pF. With the input buffer enabled, one AC bias point at 1.32 V gave 0.911 and 0.562 pF in two otherwise equal runs of the study deck on the schematic netlist while run K1 was prepared, because the Schmitt trigger draws a charge spike near its trip point, which is why the buffer is disabled.
+As a second simulation, the driver-off ramp of the pin from 0 V to Vcc gives 1.9624, 1.9880 and 1.8974 pF as charge over swing in run B9 (1.9624, 1.9881 and 1.8975 pF in runs N1 and B5), within 1.2% of the AC figures, and the unit test holds the two within 5% at tt. Run B2 on the schematic netlist gave 0.5726, 0.5690 and 0.5754 pF. With the input buffer enabled, one AC bias point at 1.32 V gave 0.911 and 0.562 pF in two otherwise equal runs of the study deck on the schematic netlist while run K1 was prepared, because the Schmitt trigger draws a charge spike near its trip point, which is why the buffer is disabled.
 
 5. Waveforms and [Ramp]
 -----------------------
 
-Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground or to the column's Vcc, with time 0 at the edge's 50% point. The pad's drive keeps growing for about 150 ns after the edge, so every run covers 600 ns, and each table ends once the pad has stayed within 0.1% of its swing for 20 samples. Each table keeps the points on each side of every column's 20, 50 and 80% crossing and is otherwise thinned to 0.1% of the swing (method section 5). The table below gives the points of each table and the worst crossing of its three columns, in % of the raw run's 20 to 80% time, from run B8, beside the tables of run B5, which were thinned to 0.5% of the swing by the voltage bound alone. The bound is 0.2%.
+Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground or to the column's Vcc, with time 0 at the edge's 50% point. The pad's drive keeps growing for about 150 ns after the edge, so every run covers 600 ns, and each table ends once the pad has stayed within 0.1% of its swing for 20 samples. Each table keeps the points on each side of every column's 20, 50 and 80% crossing and is otherwise thinned to 0.1% of the swing (method section 5). The table below gives the points of each table and the worst crossing of its three columns, in % of the raw run's 20 to 80% time, from run B9, beside the tables of run B5, which were thinned to 0.5% of the swing by the voltage bound alone. The bound is 0.2%.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +255,8 @@ Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground o
    * - Table
      - Points, B5
      - Worst crossing, B5 (typ, min, max)
-     - Points, B8
-     - Worst crossing, B8
+     - Points, B9
+     - Worst crossing, B9
      - Last time (ns)
    * - ``[Rising Waveform]``, 50 ohm to 0 V
      - 38
@@ -271,7 +283,7 @@ Each waveform is the pad voltage after a 10 ps OUT edge, into 50 ohm to ground o
      - 0.000
      - 264.5
 
-The crossings of run B8 differ from the runs' only by the rounding of the table's time axis to 0.1 ps and by the least row spacing of 1 ps. Rows of two columns that fell 0.2 ps apart made ngspice stall on the behavioural deck of the min column's rising edge into the 50 ohm line, which ran past the solver bench's 20 minutes in run CI8, so candidate times closer than 1 ps to the one before are dropped. With that spacing every behavioural deck of the solver bench ended, in 59 to 68 s a corner (run V1). The tables were thinned to 0.1% and not 0.5% of the swing because of the fixture replay row of section 5.1.
+The crossings of run B9 differ from the runs' only by the rounding of the table's time axis to 0.1 ps and by the least row spacing of 1 ps. Rows of two columns that fell 0.2 ps apart made ngspice stall on the behavioural deck of the min column's rising edge into the 50 ohm line, which ran past the solver bench's 20 minutes in run CI8, so candidate times closer than 1 ps to the one before are dropped. With that spacing every behavioural deck of the solver bench ended, in 79 to 88 s a corner (run V2). The tables were thinned to 0.1% and not 0.5% of the swing because of the fixture replay row of section 5.1.
 
 5.1 Fixture replay
 ^^^^^^^^^^^^^^^^^^
@@ -303,9 +315,9 @@ The row ``fixture_replay_error_pct`` plays the table model of each column with t
      - 102.9
      - 100.9
 
-At 0.5% the worst differences lay on the fast part of the edges (typ falling into 50 ohm to 0 V at 1.40 ns, max rising into 50 ohm to Vcc at 1.10 ns). Between two rows the solver's switching coefficients are linear in time while the V-I tables are not, so the replay bows away from the table's straight segments. The K solve also takes the C_comp current from the slope of the thinned table, and with C_comp set to 0 the replay met the table's own points within 0.03% in a trial of the bench on the 0.5% tables. The worst case of the reference was the max rising edge into 50 ohm to Vcc (0.42% at 1.03 ns). Run V1 gives 0.31, 0.35 and 0.39% for the tables of run B8, thinned to 0.1%, with the same worst case (0.39% at 1.03 ns). The exchanged tables fail on their values, by about the whole swing, in every case. The bench takes about 3 s of CPU per corner.
+At 0.5% the worst differences lay on the fast part of the edges (typ falling into 50 ohm to 0 V at 1.40 ns, max rising into 50 ohm to Vcc at 1.10 ns). Between two rows the solver's switching coefficients are linear in time while the V-I tables are not, so the replay bows away from the table's straight segments. The K solve also takes the C_comp current from the slope of the thinned table, and with C_comp set to 0 the replay met the table's own points within 0.03% in a trial of the bench on the 0.5% tables. The worst case of the reference was the max rising edge into 50 ohm to Vcc (0.42% at 1.03 ns). Run V2 gives 0.31, 0.36 and 0.39% for the tables of run B9, thinned to 0.1%, with the same worst case (0.39% at 1.03 ns). The exchanged tables fail on their values, by about the whole swing, in every case. The bench takes about 3 s of CPU per corner.
 
-The ``[Ramp]`` entries of run B8 are given below as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
+The ``[Ramp]`` entries of run B9 are given below as the 20 to 80% swing over its time into 50 ohm, the rising edge with the fixture at 0 V and the falling edge with the fixture at Vcc.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +336,7 @@ The ``[Ramp]`` entries of run B8 are given below as the 20 to 80% swing over its
      - 1.243/13.262
      - 2.868/4.400
 
-The rising edge at the ff corner into 50 ohm to ground reaches half of its swing 3.1 ns after the OUT edge and then rises slowly, to 80% at 15.5 ns and 95% at 33.5 ns (run B3). Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every ``[Ramp]`` lies within 0.10% of the 20 to 80% time of its waveform table in run B8, against 2.7% in run B5, and every waveform's first and last points lie within 0.30% of the swing of the DC load-line intersection of the V-I tables and the fixture (run B8, ``python -m handoffaudit check``), against limits of 5% and 2%. The check takes the table's own first and last values as its levels, so a small difference remains.
+The rising edge at the ff corner into 50 ohm to ground reaches half of its swing 3.1 ns after the OUT edge and then rises slowly, to 80% at 15.5 ns and 95% at 33.5 ns (run B3). Its 80% point therefore lies in the slow part, and the Max column's rising ``[Ramp]`` time is longer than the Min column's. Every ``[Ramp]`` lies within 0.10% of the 20 to 80% time of its waveform table in run B9, against 2.7% in run B5, and every waveform's first and last points lie within 0.30% of the swing of the DC load-line intersection of the V-I tables and the fixture (run B9, ``python -m handoffaudit check``), against limits of 5% and 2%. The check takes the table's own first and last values as its levels, so a small difference remains.
 
 6. Run time
 -----------
@@ -436,7 +448,7 @@ Sparse 1.3 took 2.3 and 2.5 times KLU's transient time, and with the fallback go
 
 Every change is within the convergence rule of section 9 (0.5% of the swing and 1% of the 20 to 80% time) except the two largest waveform changes of 0.61 and 0.64%, which lie on the fast part of the edges into the ground fixture. The rising edge into 50 ohm to ground reaches 50% at 4.345 ns in B4 against 4.331 ns in B3R, so the fallback's start moved that edge by 14 ps.
 
-The gmin stepping at every point that design review item R5 reported comes from the kit's ngspice setting ``ngbehavior=hsa``, under which ngspice solves every point of a DC sweep from a cold start. In run E1 the tt sweep with that setting stepped gmin 41 times in 41 points and took 77 s of analysis, against one start and 4.6 s without it. In run P2 the max high-state sweep under it took 70.6 s of analysis for 23 points, 3.07 s a point. The pin ramp of the same state at 0.1 V/us with 50 mV time steps took 8.1 s for 119 points and met the 23 DC points within 0.16% of max(\|I\|, 5 mA), at 1 V/us within 0.17% and at 10 V/us within 0.46%. At 1 V/us the ramp drew 37 uA more than the DC point at -0.25 V, the current of 37 pF, and the worst points of all three lay in the knee at -0.75 and -1.0 V, where the ramp's points were interpolated across 50 mV. At 0.01 V/us, 50 mV time steps left the grid points of the low state from 0 to 11 V within 0.17% of those of 12.5 mV time steps, the worst at 0.05 V, and the high state from -1.25 to -7.85 V within 0.011%. The V-I ramps of method section 3 therefore run at 0.01 V/us with time steps of half a grid step.
+The gmin stepping at every point that design review item R5 reported comes from the kit's ngspice setting ``ngbehavior=hsa``, under which ngspice solves every point of a DC sweep from a cold start. In run E1 the tt sweep with that setting stepped gmin 41 times in 41 points and took 77 s of analysis, against one start and 4.6 s without it. In run P2 the max high-state sweep under it took 70.6 s of analysis for 23 points, 3.07 s a point. The pin ramp of the same state at 0.1 V/us with 50 mV time steps took 8.1 s for 119 points and met the 23 DC points within 0.16% of max(\|I\|, 5 mA), at 1 V/us within 0.17% and at 10 V/us within 0.46%. At 1 V/us the ramp drew 37 uA more than the DC point at -0.25 V, the current of 37 pF, and the worst points of all three lay in the knee at -0.75 and -1.0 V, where the ramp's points were interpolated across 50 mV. At 0.01 V/us, 50 mV time steps left the grid points of the low state from 0 to 11 V within 0.17% of those of 12.5 mV time steps, the worst at 0.05 V, and the high state from -1.25 to -7.85 V within 0.011%. The V-I ramps of method section 3 therefore run at 0.01 V/us with time steps of half a grid step. Run P4 ran the max dc deck of run B8 again with the absolute current tolerance at 1e-10 A in place of ngspice's 1 pA. Its analysis took 423 s against 654 s in the same conditions, with 34646 Newton iterations against 51803, and the knee ramp above Vcc of the low state took 30 s against 95 s. Its currents on the V-I grid met those of the 1 pA run within 0.088% of max(\|I\|, 5 mA), the worst in the low state at 0.2 V, its C_comp points within 0.0003% and the charges of its C_comp, OUT and OE_N ramps within 0.005%.
 
 7. Extracted netlist
 --------------------
@@ -983,7 +995,7 @@ The signoff stage keys and the vi bench's point store of the earlier steps are k
 11. Solver and timing bench
 ---------------------------
 
-The ``solver`` bench of run V1 plays the extracted reference model's column of each corner into the four timing loads, rising and falling, with the project's solver and with ngspice on the behavioural deck. The largest figures are given below against their limits. Run S2 on the tables of run B6 gave 0.0019, 0.0012 and 0.0024% and 0.0007, 0.0002 and 0.0006 ps, run S1 on the tables of run B3 0.0024, 0.0025 and 0.0024% and 0.0015, 0.0002 and 0.0027 ps, and run B2 on the schematic netlist 0.0029, 0.0024 and 0.0026% and 0.0010, 0.0021 and 0.0016 ps.
+The ``solver`` bench of run V2 plays the extracted reference model's column of each corner into the four timing loads, rising and falling, with the project's solver and with ngspice on the behavioural deck. The largest figures are given below against their limits. Run S2 on the tables of run B6 gave 0.0019, 0.0012 and 0.0024% and 0.0007, 0.0002 and 0.0006 ps, run S1 on the tables of run B3 0.0024, 0.0025 and 0.0024% and 0.0015, 0.0002 and 0.0027 ps, and run B2 on the schematic netlist 0.0029, 0.0024 and 0.0026% and 0.0010, 0.0021 and 0.0016 ps.
 
 .. list-table::
    :header-rows: 1
@@ -995,14 +1007,14 @@ The ``solver`` bench of run V1 plays the extracted reference model's column of e
      - Max
      - Limit
    * - ``solver_wave_error_pct`` (% of swing)
-     - 0.0025
+     - 0.0023
      - 0.0015
      - 0.0023
      - 1
    * - ``solver_t50_error_ps``
-     - 0.0028
-     - 0.0003
-     - 0.0005
+     - 0.0031
+     - 0.0002
+     - 0.0008
      - 2
 
 The behavioural decks use reltol = 1e-5, because at 1e-6 one deck of run B2 ran for 19 minutes without ending. Their T lines had taken abs = 1e6, and in run SG1 the max deck of the 50 ohm line with the extracted model, whose tables end at 340 ns, stalled between 250 and 270 ns and never ended (cut to 250 ns it took 3.6 s). With ngspice's default breakpoint control the same deck took 10 s, and every deck of run S1 ended within 71 s. On a made-up model at typ the solver took 1.44 s of CPU against ngspice's 24.4 s on the same behavioural decks, a ratio of 0.059 (``python3 -m benches.solver --time-ratio typ``, run B2).
@@ -1049,32 +1061,32 @@ The ``timing`` bench holds the playback to the transistor pad. Run T5 gives the 
      - 1.1, 12.2
      - 0.6, 3.1
 
-Run T6 played the tables of run B6, which keep each run's crossings and are thinned to 0.1% of the swing (section 5), against the transistor references of run T5, and the truer tables did not bring the playback closer to the pad. Its worst 20 to 80% error moved from 10.3 to 12.2% at typ, from 12.2 to 12.7% at min and from 9.6 to 9.9% at max. Run T7 plays the tables of run B8 against transistor references run again under the kit's setting. Its worst edge per load is given below. The worst 20 to 80% error is 12.3% at typ (falling into the 50 ohm line), 12.6% at min (falling into the 65 ohm line) and 9.8% at max (falling into 33 ohm), and the worst 50% error, falling into 33 ohm at every corner, is 4.6, 4.5 and 8.7%. The model's error stays above 5% on the falling edge's 20 to 80% time at every load but the 65 ohm line at max. The reference decks took 1007, 393 and 533 s of CPU for typ, min and max.
+Run T6 played the tables of run B6, which keep each run's crossings and are thinned to 0.1% of the swing (section 5), against the transistor references of run T5, and the truer tables did not bring the playback closer to the pad. Its worst 20 to 80% error moved from 10.3 to 12.2% at typ, from 12.2 to 12.7% at min and from 9.6 to 9.9% at max. Run T8 plays the tables of run B9 against the transistor references of run T7, which ran again under the kit's setting. Its worst edge per load is given below. The worst 20 to 80% error is 12.4% at typ (falling into the 50 ohm line), 12.8% at min (falling into the 65 ohm line) and 9.5% at max (falling into 33 ohm), and the worst 50% error, falling into 33 ohm at every corner, is 4.6, 4.6 and 8.6%. The model's error stays above 5% on the falling edge's 20 to 80% time at every load but the 65 ohm line at max. The reference decks of run T7 took 1007, 393 and 533 s of CPU for typ, min and max.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Load, worst edge (%)
-     - T7 typ t50, t2080
-     - T7 min t50, t2080
-     - T7 max t50, t2080
+     - T8 typ t50, t2080
+     - T8 min t50, t2080
+     - T8 max t50, t2080
    * - 33 ohm to VDDIO / 2
+     - 4.6, 7.9
      - 4.6, 8.0
-     - 4.5, 8.0
-     - 8.7, 9.8
+     - 8.6, 9.5
    * - 10 pF
-     - 0.9, 8.2
-     - 1.3, 9.0
-     - 0.4, 9.2
+     - 1.0, 8.4
+     - 1.4, 9.2
+     - 0.4, 9.1
    * - 50 ohm line, Td 0.4 ns, 2 pF
-     - 1.6, 12.3
-     - 1.4, 8.8
-     - 0.7, 7.2
+     - 1.6, 12.4
+     - 1.4, 9.1
+     - 0.7, 7.0
    * - 65 ohm line, Td 1 ns, 10 pF
-     - 0.3, 8.6
-     - 1.2, 12.6
-     - 0.7, 3.1
+     - 0.3, 8.8
+     - 1.4, 12.8
+     - 0.7, 3.0
 
 The cause was measured in runs T1, T4 and T5. At a load placed at the pin, the pad's own switching coefficient follows from the pin current less C_comp, the clamps and the other driver, divided by the driver's V-I table (Kd for a falling edge, Ku for a rising one). The bench prints its ratio to the coefficient that the two 50 ohm fixtures give, from the later of the 20% time and the time that coefficient reaches 0.05 up to the 80% time. The least and greatest ratios are given below, from run T1 on the schematic netlist and run T5 on the extracted one. Run T4 gave the min and max ratios within 0.04 of run T5's.
 

@@ -35,143 +35,142 @@ Model_type              3-state
 Polarity                Non-Inverting
 Enable                  Active-Low
 | variable              typ              min              max
-C_comp                  1.948562pF       1.876462pF       1.994787pF
+C_comp                  1.948562pF       1.876463pF       1.994787pF
 [Temperature Range]     25.0             100.0            -40.0
 [Voltage Range]         3.3V             3.0V             5.5V
 |
 [Pulldown]
 | Voltage        I(typ)        I(min)        I(max)
-    -5.5V   -99.56745mA   -68.91626mA   -174.2685mA
-    -3.3V   -70.06863mA   -60.01389mA   -155.7088mA
-    -2.3V    -57.2819mA   -54.62233mA   -140.8343mA
-   -1.55V   -45.94998mA   -48.53015mA   -119.7774mA
-  -1.005V   -36.79558mA   -41.36651mA   -101.6071mA
- -915.0mV   -35.68953mA   -40.14823mA   -103.8677mA
- -825.0mV   -35.62766mA   -39.13612mA   -113.6223mA
- -760.0mV   -36.93432mA   -38.67569mA   -109.6401mA
- -700.0mV   -37.13251mA   -38.74495mA   -102.6894mA
+    -5.5V   -99.56745mA   -68.91627mA   -174.2685mA
+    -3.3V   -70.06863mA   -60.01389mA   -155.7089mA
+    -2.3V    -57.2819mA   -54.62233mA   -140.8346mA
+   -1.55V   -45.94998mA   -48.53014mA   -119.7771mA
+  -1.005V   -36.79558mA   -41.36648mA   -101.6071mA
+ -915.0mV   -35.68918mA   -40.14823mA   -103.8677mA
+ -825.0mV   -35.62666mA   -39.13596mA   -113.6223mA
+ -760.0mV   -36.93432mA   -38.67527mA   -109.6407mA
+ -700.0mV   -37.13251mA   -38.74451mA     -102.69mA
  -605.0mV   -33.02935mA   -38.89542mA   -90.29916mA
  -530.0mV    -28.8922mA    -35.7742mA    -79.6832mA
- -165.0mV   -8.702633mA   -11.24919mA   -25.77107mA
-  -20.0mV   -1.041845mA   -1.365278mA   -3.183861mA
-   50.0mV    2.556742mA    3.341431mA    7.876401mA
-  100.0mV    5.028272mA    6.541847mA    15.56207mA
-  200.0mV    9.718316mA     12.5299mA     30.3552mA
-  350.0mV    16.13632mA    20.52673mA    51.14469mA
-  550.0mV    23.58134mA    29.46871mA    76.36741mA
-  750.0mV    29.80031mA    36.57747mA    98.87508mA
-     1.0V    35.88662mA    42.96798mA    123.3192mA
-     1.3V    40.64339mA    47.27289mA    146.8788mA
-    1.65V    43.13989mA    49.89572mA    163.8778mA
-     2.3V    45.02369mA    52.71885mA     174.731mA
-   3.965V    47.31015mA    55.93922mA    183.9764mA
-    5.45V    47.05573mA    56.28621mA    191.0935mA
-   6.085V    49.39532mA    59.78227mA     199.534mA
-   6.655V    54.65435mA    67.59964mA    215.6797mA
-    7.15V    62.86044mA    79.19102mA    240.4183mA
-    7.65V    75.65976mA    96.95421mA    280.7029mA
-    8.15V    93.14049mA    122.3138mA    341.0949mA
-    8.65V    115.8167mA    156.7409mA    425.9411mA
-     9.2V    147.3187mA    206.7219mA    552.0191mA
-     9.8V    190.1009mA    277.6042mA    733.4541mA
-   10.45V    246.9494mA    375.8013mA    986.6903mA
-    11.0V    303.9602mA    477.8096mA     1.250511A
+ -165.0mV   -8.702604mA   -11.24919mA   -25.77118mA
+  -20.0mV   -1.041818mA   -1.365284mA   -3.183861mA
+   50.0mV    2.556742mA    3.341431mA    7.881191mA
+  100.0mV    5.028272mA    6.541846mA    15.56678mA
+  200.0mV    9.718315mA     12.5299mA    30.38201mA
+  350.0mV    16.13632mA    20.52673mA    51.14904mA
+  550.0mV    23.58134mA    29.46872mA    76.37153mA
+  750.0mV    29.80031mA    36.57747mA    98.87906mA
+     1.0V    35.88662mA    42.96798mA    123.3233mA
+     1.3V    40.64338mA    47.27289mA    146.8844mA
+     1.6V     42.9073mA    49.59818mA    162.2333mA
+    2.15V    44.68284mA     52.1901mA    173.2099mA
+    3.83V    47.22336mA    55.90412mA    183.4367mA
+    5.45V    47.05565mA    56.28606mA    191.0936mA
+   6.085V    49.39519mA    59.78212mA     199.534mA
+   6.655V    54.65422mA    67.59945mA    215.6796mA
+    7.15V    62.86021mA    79.19075mA    240.4153mA
+    7.65V    75.65952mA    96.95385mA    280.7012mA
+    8.15V     93.1402mA    122.3133mA    341.0634mA
+    8.65V    115.8164mA    156.7404mA    425.9398mA
+     9.2V    147.3184mA    206.7213mA    552.0177mA
+     9.8V    190.1006mA    277.6034mA    733.4527mA
+   10.45V    246.9491mA    375.8005mA    986.6887mA
+    11.0V    303.9602mA    477.8098mA     1.250557A
 |
 [Pullup]
 | Voltage        I(typ)        I(min)        I(max)
-    -5.5V    32.61624mA    25.47374mA    50.31169mA
-    -3.8V    28.98514mA    22.34426mA    44.38739mA
-   -1.65V    22.29947mA    16.80878mA    34.33898mA
-   -1.45V    22.07039mA     16.3463mA    34.41128mA
-   -1.35V    22.26954mA    16.21328mA    35.42565mA
-    -1.3V    22.55288mA    16.20683mA    36.64277mA
-   -1.25V    23.05842mA    16.26358mA    38.90642mA
-  -1.185V    24.29236mA    16.48059mA    44.73044mA
-  -1.115V    26.96476mA     17.0173mA    53.93823mA
-   -1.07V    29.58388mA    17.62861mA    56.35848mA
-   -1.01V    32.53197mA    18.90129mA    55.03984mA
- -955.0mV    32.72786mA    20.42454mA    52.48359mA
- -890.0mV    30.90946mA    21.61382mA    49.12637mA
- -830.0mV    28.53684mA    21.12759mA    45.83482mA
- -655.0mV    21.01728mA    15.87216mA    35.05922mA
- -415.0mV    12.70185mA    9.495012mA    21.75662mA
- -180.0mV    5.346231mA    3.945665mA    9.393126mA
-     0.0V   -71.05427pA   -390.7985pA   -17.76357pA
-  150.0mV    -4.17735mA   -3.046696mA   -7.630052mA
-  300.0mV   -7.981578mA   -5.812427mA   -14.86176mA
-  500.0mV   -12.49869mA   -9.081136mA   -23.90393mA
-  750.0mV   -17.30063mA   -12.52774mA   -34.28128mA
-    1.05V   -21.90504mA   -15.78504mA   -45.44603mA
-     1.4V   -25.72143mA    -18.4564mA    -56.8004mA
-     1.9V    -28.8395mA   -20.73935mA   -69.83066mA
-    2.45V   -31.14552mA   -22.47398mA   -77.92122mA
-   3.645V    -34.8878mA   -25.02629mA   -86.74225mA
-    4.42V   -35.87755mA   -24.75953mA   -90.78473mA
+    -5.5V    32.61625mA    25.47383mA     50.3125mA
+    -3.8V    28.98516mA    22.34451mA    44.38721mA
+   -1.65V    22.29939mA    16.81378mA     34.3349mA
+    -1.4V    22.12459mA    16.27616mA    34.74605mA
+    -1.3V      22.552mA    16.22637mA    36.60353mA
+   -1.25V    23.05698mA    16.28926mA    38.83508mA
+  -1.185V     24.2915mA    16.48059mA    44.73091mA
+  -1.115V    26.95679mA     17.0173mA    53.93855mA
+   -1.07V    29.57461mA    17.62861mA     56.3586mA
+   -1.01V     32.5261mA    18.90129mA    55.03968mA
+ -955.0mV    32.72577mA    20.42454mA    52.48382mA
+ -890.0mV    30.90912mA    21.61528mA    49.12651mA
+ -830.0mV    28.53724mA    21.12566mA    45.83505mA
+ -655.0mV    21.01728mA    15.87207mA    35.05923mA
+ -415.0mV    12.70181mA    9.495012mA    21.75662mA
+ -180.0mV    5.346231mA    3.945641mA    9.393126mA
+     0.0V   -75.49516pA   -390.7985pA   -26.64535pA
+  150.0mV   -4.177572mA   -3.046015mA   -7.630513mA
+  300.0mV   -7.981791mA   -5.811775mA   -14.86251mA
+  500.0mV   -12.49889mA   -9.080519mA   -23.90465mA
+  750.0mV   -17.30082mA   -12.52716mA   -34.28169mA
+    1.05V   -21.90521mA   -15.78451mA   -45.44642mA
+     1.4V   -25.72162mA    -18.4564mA   -56.80078mA
+     1.9V   -28.84053mA   -20.73935mA    -69.8387mA
+    2.45V   -31.14552mA   -22.47398mA   -77.92394mA
+   3.645V    -34.8878mA    -25.0263mA   -86.74237mA
+    4.42V   -35.87755mA   -24.75953mA   -90.78478mA
    6.505V   -35.61995mA    -23.5556mA    -99.7456mA
-     7.2V   -37.04742mA   -25.14679mA    -102.911mA
-    7.85V   -40.58217mA   -28.45374mA   -109.0191mA
-    8.35V   -46.05587mA   -32.66649mA   -117.4227mA
-     8.9V   -55.51562mA   -39.59379mA    -132.127mA
-    9.45V   -69.11612mA    -49.5711mA   -154.3303mA
-    10.0V   -87.68255mA   -63.26652mA   -185.7743mA
-    10.6V   -114.5331mA   -83.19967mA   -232.4229mA
-    11.0V   -136.7069mA   -99.75357mA   -271.4752mA
+     7.2V   -37.04742mA   -25.14679mA   -102.9103mA
+    7.85V   -40.58217mA   -28.45374mA   -109.0185mA
+    8.35V   -46.05587mA   -32.66649mA    -117.422mA
+     8.9V   -55.51562mA   -39.59379mA   -132.1262mA
+    9.45V   -69.11612mA    -49.5711mA   -154.3294mA
+    10.0V   -87.68255mA   -63.26652mA   -185.7732mA
+    10.6V   -114.5331mA   -83.19967mA   -232.4217mA
+    11.0V   -136.7069mA   -99.75357mA   -271.4739mA
 |
 [GND Clamp]
 | Voltage        I(typ)        I(min)        I(max)
     -5.5V    -6.064617A     -6.17304A    -6.035201A
-   -1.55V   -919.6246mA    -1.037946A   -833.1062mA
-    -1.1V   -363.6554mA   -482.2052mA   -270.3335mA
- -980.0mV   -224.4236mA    -340.856mA   -132.9677mA
- -925.0mV   -164.0387mA   -278.1718mA   -77.11779mA
+   -1.55V   -919.6246mA    -1.037946A   -833.1049mA
+    -1.1V   -363.6543mA   -482.2044mA   -270.3328mA
+ -980.0mV   -224.4236mA   -340.8545mA   -132.9677mA
+ -925.0mV   -164.0346mA   -278.1698mA   -77.11779mA
  -895.0mV   -132.6439mA   -244.7631mA   -50.90454mA
  -875.0mV   -112.5648mA    -222.872mA   -36.14271mA
  -860.0mV   -98.06576mA   -206.6851mA   -26.96433mA
- -845.0mV   -84.15608mA   -190.7225mA   -19.65984mA
- -835.0mV   -75.25399mA   -180.2205mA     -15.861mA
- -825.0mV   -66.69754mA   -169.8413mA   -12.86452mA
- -815.0mV   -58.53026mA   -159.5921mA   -10.56747mA
- -805.0mV   -50.80029mA   -149.4872mA   -8.837033mA
- -795.0mV   -43.55937mA   -139.5398mA   -7.535652mA
- -780.0mV    -33.7315mA    -124.947mA   -6.127294mA
- -765.0mV   -25.29145mA   -110.8004mA   -5.110088mA
- -750.0mV    -18.3555mA   -97.16754mA   -4.303066mA
- -740.0mV   -14.58039mA   -88.40318mA   -3.833861mA
- -730.0mV   -11.45626mA    -79.9288mA   -3.402611mA
- -720.0mV   -8.930097mA    -71.7735mA   -3.002028mA
- -710.0mV   -6.929282mA   -63.96868mA   -2.628576mA
- -700.0mV   -5.370936mA   -56.54776mA   -2.280936mA
- -690.0mV   -4.171544mA   -49.54534mA   -1.959038mA
- -680.0mV   -3.254473mA   -42.99612mA   -1.663457mA
- -665.0mV   -2.268446mA   -34.09328mA   -1.271179mA
- -650.0mV   -1.604341mA    -26.3755mA   -942.0568uA
- -635.0mV   -1.148362mA    -19.8937mA   -676.1647uA
+ -845.0mV    -84.1465mA   -190.7225mA   -19.65984mA
+ -835.0mV   -75.24321mA    -180.219mA     -15.861mA
+ -825.0mV   -66.68541mA   -169.8372mA   -12.86452mA
+ -815.0mV   -58.52492mA   -159.5876mA   -10.56747mA
+ -805.0mV   -50.78508mA   -149.4822mA   -8.837033mA
+ -795.0mV   -43.54252mA   -139.5344mA   -7.535652mA
+ -780.0mV   -33.71237mA   -124.9409mA   -6.127294mA
+ -765.0mV   -25.27851mA   -110.7932mA   -5.110088mA
+ -750.0mV    -18.3555mA   -97.15932mA   -4.301571mA
+ -740.0mV   -14.58039mA   -88.39413mA   -3.832739mA
+ -730.0mV   -11.45626mA   -79.91885mA   -3.401687mA
+ -720.0mV   -8.930097mA   -71.76257mA   -3.001196mA
+ -710.0mV   -6.929282mA   -63.95673mA   -2.627776mA
+ -700.0mV   -5.370936mA   -56.53473mA   -2.280132mA
+ -690.0mV   -4.171544mA   -49.53125mA   -1.958213mA
+ -680.0mV   -3.254473mA   -42.98103mA   -1.663457mA
+ -665.0mV   -2.268446mA   -34.07694mA   -1.271179mA
+ -650.0mV   -1.604341mA    -26.3585mA   -942.0568uA
+ -635.0mV   -1.148362mA    -19.8769mA   -676.1647uA
  -620.0mV   -827.8011uA   -14.63843mA   -470.3651uA
  -610.0mV   -666.2028uA   -11.78018mA    -363.419uA
  -600.0mV   -535.5297uA   -9.394225mA   -277.6498uA
  -590.0mV   -429.3416uA    -7.43224mA   -210.0893uA
  -580.0mV   -342.8693uA   -5.840695mA    -157.706uA
  -570.0mV   -272.5021uA   -4.564898mA   -117.6243uA
- -560.0mV   -215.4257uA   -3.552408mA   -87.27989uA
- -545.0mV   -149.8851uA   -2.424445mA   -55.37211uA
+ -560.0mV   -215.4257uA   -3.552408mA    -87.2799uA
+ -545.0mV   -149.8851uA   -2.424445mA   -55.37212uA
  -530.0mV   -103.1189uA   -1.647119mA   -34.88633uA
  -510.0mV    -61.7957uA   -980.2509uA   -18.68762uA
  -485.0mV   -32.19143uA   -511.5822uA   -8.478291uA
  -445.0mV   -11.27421uA   -180.9138uA   -2.360775uA
- -345.0mV   -838.6518nA   -13.54368uA   -115.0265nA
+ -345.0mV   -838.6517nA   -13.54368uA   -115.0257nA
     11.0V    692.7792pA    12.51887nA     657.252pA
 |
 [POWER Clamp]
 | Voltage       I(typ)       I(min)       I(max)
-    -5.5V    3.419794A    3.456858A      3.4008A
-   -1.85V   556.0423mA   616.0577mA    515.211mA
-    -1.4V   223.1648mA   286.0997mA   178.5971mA
-    -1.3V   153.9893mA    216.589mA     109.56mA
-   -1.25V    120.993mA   182.8888mA   77.43598mA
-   -1.19V   83.65515mA   143.7672mA   43.02474mA
-   -1.16V   66.36089mA   124.9206mA   28.68575mA
-   -1.14V   55.52873mA   112.6884mA   20.71003mA
-  -1.125V    47.8522mA   103.7155mA    15.7326mA
+    -5.5V    3.419794A    3.456858A    3.400799A
+   -1.85V   556.0415mA   616.0578mA   515.2118mA
+    -1.4V   223.1617mA   286.0997mA   178.6023mA
+    -1.3V    153.984mA    216.589mA   109.5717mA
+   -1.25V   120.9857mA   182.8888mA   77.45248mA
+   -1.19V   83.65175mA   143.7661mA   43.02474mA
+   -1.16V   66.35642mA   124.9206mA   28.68575mA
+   -1.14V   55.52333mA   112.6884mA   20.69803mA
+  -1.125V     47.846mA   103.7155mA   15.71972mA
    -1.11V   40.61671mA   94.93664mA   11.68519mA
     -1.1V   36.07801mA   89.20264mA   9.502204mA
    -1.09V   31.78761mA   83.57196mA   7.706857mA
@@ -179,25 +178,25 @@ C_comp                  1.948562pF       1.876462pF       1.994787pF
    -1.07V   24.03267mA   72.65324mA   5.117811mA
    -1.06V   20.60519mA   67.38329mA   4.224444mA
   -1.045V   16.06613mA   59.74347mA   3.245092mA
-   -1.03V   12.27729mA   52.45532mA   2.573067mA
+   -1.03V   12.26736mA   52.45532mA   2.573067mA
   -1.015V   9.203442mA   45.55972mA   2.102116mA
     -1.0V   6.800322mA   39.10005mA   1.760322mA
- -990.0mV   5.528768mA   35.05764mA   1.580639mA
- -980.0mV   4.486075mA   31.24135mA   1.428447mA
- -965.0mV   3.281134mA   25.96644mA   1.237939mA
- -950.0mV   2.415982mA   21.25964mA   1.080213mA
- -930.0mV   1.639586mA   15.90043mA   905.8274uA
- -910.0mV   1.149617mA   11.58716mA   761.5282uA
- -895.0mV   903.0625uA   9.001674mA   668.7448uA
- -880.0mV    725.139uA   6.913107mA   587.0652uA
- -865.0mV   594.7343uA   5.263855mA   515.1155uA
- -850.0mV   497.4347uA   3.985653mA   451.7918uA
- -835.0mV   423.4577uA   3.010889mA   396.1145uA
- -815.0mV   349.8229uA   2.077116mA   332.0383uA
- -790.0mV    283.084uA   1.328224mA   264.0082uA
- -755.0mV   208.6973uA   747.0309uA   178.9544uA
- -700.0mV   103.8954uA   322.8188uA   71.81603uA
- -595.0mV   13.76599uA   57.50774uA   5.439604uA
+ -990.0mV   5.528768mA   35.05764mA   1.579826mA
+ -980.0mV   4.486075mA   31.24135mA   1.427824mA
+ -965.0mV   3.281134mA   25.96644mA   1.237507mA
+ -950.0mV   2.415983mA   21.25964mA   1.079897mA
+ -930.0mV   1.639586mA   15.90043mA   905.6015uA
+ -910.0mV   1.149617mA   11.58432mA   761.3524uA
+ -895.0mV   903.0625uA    8.99484mA   668.5937uA
+ -880.0mV   725.1391uA   6.907145mA   586.9323uA
+ -865.0mV   594.2976uA   5.263855mA   514.9976uA
+ -850.0mV   497.1264uA   3.985653mA   451.6871uA
+ -835.0mV   423.2373uA   3.010889mA   396.0235uA
+ -815.0mV    349.684uA   2.077116mA   331.9704uA
+ -790.0mV   283.0262uA   1.328224mA   263.9794uA
+ -755.0mV   208.6942uA   747.0308uA   178.9544uA
+ -700.0mV    103.847uA   322.6022uA   71.81604uA
+ -595.0mV   13.76599uA   57.45688uA   5.439582uA
     1.15V         0.0A         0.0A         0.0A
     11.0V         0.0A         0.0A         0.0A
 |
