@@ -136,9 +136,11 @@ def read_points(path, pins):
 
 POINT_DIGITS = 9
 
-# ngspice runs a corner's points are split into. signoff runs as many
-# bench commands at once as it has cores, so the split is by count.
-POINT_RUNS = 2
+# Points of one ngspice run. Each run first spends about 35 s reading the
+# kit models, and signoff runs as many bench commands at once as it has
+# cores, so a corner's points are split by count: the 210 points of a
+# whole corner into two runs, the few that a fault adds into one.
+POINT_RUN_SIZE = 120
 
 # Start-up file of the reference runs, with the kit's model setting
 SPICEINIT = decks.SPICEINIT
@@ -209,7 +211,8 @@ def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
     if missing:
         header = f".include \"{os.environ['SIGNOFF_HEADER']}\"\n" \
                  f".include \"{os.environ['SIGNOFF_NETLIST']}\""
-        parts = chunks(missing, POINT_RUNS)
+        count = sum(len(pins) for pins in missing.values())
+        parts = chunks(missing, -(-count // POINT_RUN_SIZE))
         runs = [runner.Run(f"{corner.column}/points_{index}", work / f"points_{index}",
                            point_deck(corner, header, part),
                            [f"points_{state}.txt" for state in part],
@@ -217,7 +220,7 @@ def reference_currents(corner, header_text, netlist_text, pins_by_state, work):
                            {os.environ["SIGNOFF_HEADER"]: "HEADER",
                             os.environ["SIGNOFF_NETLIST"]: "NETLIST"})
                 for index, part in enumerate(parts, start=1)]
-        results = runner.execute_all(runs, cache_dir=CACHE, jobs=POINT_RUNS)
+        results = runner.execute_all(runs, cache_dir=CACHE, jobs=len(runs))
         for run, part in zip(runs, parts):
             for state, pins in part.items():
                 currents = read_points(results[run.name][f"points_{state}.txt"], pins)

@@ -169,6 +169,12 @@ Every figure below comes from one of the runs listed here. The runs were made on
    * - T8
      - ``python3 -m benches.timing`` at each corner in the tree of run B9, whose transistor references came from ``build/cache`` of run T7
      - the playback of section 11
+   * - CI12
+     - ``.ci/run`` on a clean clone of commit f8af358 with an empty HOME, held to cores 0 and 1 by ``taskset``, while the max column of run H1 and other ngspice runs used cores 2 to 7
+     - the budget of section 10
+   * - CI13
+     - ``.ci/run`` on a clean clone of commit 025c9f2 with an empty HOME, held to cores 0 and 1 by ``taskset``, while a ``signoff run`` in the tree of run B9 used cores 2 to 7 during its first 15 minutes
+     - the budget of section 10 and the run times of section 6
 
 2. V-I tables
 -------------
@@ -341,7 +347,7 @@ The rising edge at the ff corner into 50 ohm to ground reaches half of its swing
 6. Run time
 -----------
 
-The ngspice analysis time of each run of B3 is given below, from the ``rusage`` report in its log, with the count of gmin-stepping starts. Each ngspice process of the extracted netlist also spends about 35 s reading the kit models and expanding the pad's devices before it solves anything (elapsed less analysis time of the ``vi`` bench runs of SG1). Run B2 on the schematic netlist took 144.3, 126.0 and 262.6 s for the DC runs.
+The ngspice analysis time of each run of CI13 is given below, from the ``rusage`` report in its log, with the count of gmin-stepping starts. CI13 ran on 2 cores, two runs at a time. Each ngspice process of the extracted netlist also spends about 35 s reading the kit models and expanding the pad's devices before it solves anything (elapsed less analysis time of the ``vi`` bench runs of SG1). The dc run's points are the time points of its V-I ramps. Under the kit's setting each of its 26 operating points, 12 at the starts of the ramps, 11 at the C_comp points and 3 at the C_comp, OUT and OE_N ramps, is solved from a cold start, and all of them but one at min stepped gmin. Run B3, with DC sweeps of 2603 points at typ and without the kit's setting, took 135.9, 121.6 and 292.3 s for the dc runs on the 8-core machine, and run CI12, with the V-I ramps at ngspice's default absolute tolerance, 387.4, 381.3 and 676.4 s.
 
 .. list-table::
    :header-rows: 1
@@ -354,23 +360,23 @@ The ngspice analysis time of each run of B3 is given below, from the ``rusage`` 
      - Max (s)
      - gmin starts (typ, min, max)
    * - dc (three V-I states and C_comp)
-     - 2603
-     - 135.9
-     - 121.6
-     - 292.3
-     - 15, 11, 47
+     - 5390
+     - 371.0
+     - 371.1
+     - 515.4
+     - 26, 25, 26
    * - vt_rising (both fixtures)
-     - 917
-     - 144.4
-     - 39.2
-     - 71.7
-     - 2, 1, 2
+     - 920
+     - 141.5
+     - 53.9
+     - 89.0
+     - 1, 2, 2
    * - vt_falling (both fixtures)
-     - 1029
-     - 266.9
-     - 35.9
-     - 67.8
-     - 2, 0, 2
+     - 1088
+     - 165.7
+     - 53.3
+     - 80.9
+     - 0, 1, 2
 
 The operating point of each typ V-t run of B3 failed dynamic gmin, true gmin and source stepping and was found by ngspice's transient-op fallback. Since run B4 a run whose log shows that fallback, or a source stepping that failed with no later success, is a failed run, and the typ transient decks use Sparse 1.3 (section 6.1). The DC runs and the min and max V-t runs converged without the fallback in every run of this page.
 
@@ -941,54 +947,54 @@ The study decks of section 8 use the default reltol, and their convergence was c
 10. Budget
 ----------
 
-Run CI9, ``.ci/run`` on a clean clone of commit 390f056 (the output-stage parts of section 13, the fixture replay row and its fault, and the waveform tables of section 5) with an empty HOME, held to cores 0 and 1 by ``taskset``, ended with SIGNOFF PASS in 40.8 minutes of wall time, against the limit of 60 minutes on 2 cores. Its stages are given below beside run CI7 (commit e2634bc, Sparse 1.3 in the typ transient decks and netcheck's full run shared with the build's dc run) and run CI4 of the step before.
+Run CI13, ``.ci/run`` on a clean clone of commit 025c9f2 (every deck under the kit's setting, the V-I ramps and the dc run's absolute tolerance of 1e-10 A) with an empty HOME, held to cores 0 and 1 by ``taskset``, ended with SIGNOFF PASS in 55.0 minutes of wall time, against the limit of 60 minutes on 2 cores. Its stages are given below beside run CI12 (commit f8af358, the setting and the V-I ramps at ngspice's default tolerance) and run CI9 of the step before, without the setting. signoff starts its ``faults`` stage while its ``spec`` stage ends, so the two overlap by a few minutes in CI13, and the first row is the rest of the run less the stages below.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 12 12 12 18
 
    * - Stage
-     - CI4 (min)
-     - CI7 (min)
      - CI9 (min)
-     - CI9 source
+     - CI12 (min)
+     - CI13 (min)
+     - CI13 source
    * - installs, netlists, Magic extraction, LVS, junction area, port order, PAD wiring check, ``check`` and the audit of the handed-over sample
-     - 1.6
      - 1.9
-     - 1.9
+     - 2.2
+     - 2.3
      - the rest of the run less the stages below
-   * - ``netcheck`` (since CI7 the three dc runs of the build and the three zeroed runs)
-     - 5.8
-     - 11.2
+   * - ``netcheck`` (the three dc runs of the build and the three zeroed runs)
      - 8.2
-     - 492 s
-   * - characterisation of three corners (since CI7 the six V-t runs, the dc runs coming from the cache)
-     - 12.3
-     - 6.2
+     - 18.1
+     - 13.8
+     - 825 s
+   * - characterisation of three corners (the six V-t runs, the dc runs coming from the cache)
      - 4.3
-     - 260 s
+     - 6.2
+     - 5.8
+     - 351 s
    * - unit tests
-     - 5.7
-     - 5.9
      - 4.4
-     - 265 s, 2415 passed and 18 listed misses
-   * - signoff ``spec`` (since CI9 the ``vi``, ``solver`` and ``fixture`` benches)
-     - 8.4
-     - 10.3
+     - 5.6
+     - 5.0
+     - 301 s, 2450 passed and 18 listed misses
+   * - signoff ``spec`` (the ``vi``, ``solver`` and ``fixture`` benches)
      - 8.8
-     - 528 s
-   * - signoff ``faults`` (since CI9 four planted faults)
-     - 16.0
-     - 13.3
+     - 14.9
+     - 13.4
+     - 806 s
+   * - signoff ``faults`` (four planted faults)
      - 13.1
-     - 786 s
+     - 13.9
+     - 14.7
+     - 881 s
    * - all
-     - 49.9
-     - 48.8
      - 40.8
-     - 2445 s
+     - 61.1
+     - 55.0
+     - 3302 s
 
-netcheck and the characterisation together took 17.4 minutes in CI7 against 18.1 in CI4, because the full netlist is now simulated once per corner and the typ V-t runs no longer wait on the transient-op fallback. The stages move by one to three minutes between runs with the load on the other cores, which the stage runs of section 13 and other clones kept busy in CI7 and CI9. The ``fixture`` bench takes about 3 s of CPU per corner, and the ``rise_fall_exchanged`` fault writes the IBIS file again from ``build/raw`` and runs no transistor deck. The output-stage study of section 13 runs by hand and not in CI, and its unit tests run ngspice only on one- and two-finger decks.
+Under the kit's setting the dc runs take about twice their earlier time (section 6), and every point of the ``vi`` bench is an operating point solved from a cold start, 1.5 to 3.5 s each. Run CI12 therefore ran past the limit. Its netcheck took the max full run, the longest, after the typ and min ones, and since CI13 the longest goes first. The ``vi`` bench splits a whole corner's points into two runs, since signoff starts two bench commands at a time on 2 cores, and asks for no off-state point that no reference takes. The dc run's tolerance of section 6.1 took 161 s off the max dc run. The ``fixture`` bench takes about 3 s of CPU per corner, and the ``rise_fall_exchanged`` fault writes the IBIS file again from ``build/raw`` and runs no transistor deck. The output-stage study of section 13 runs by hand and not in CI, and its unit tests run ngspice only on one- and two-finger decks.
 
 The signoff stage keys and the vi bench's point store of the earlier steps are kept. signoff hands each bench a netlist file that includes the project's netlist by its absolute path, which differs in every copy, so the bench keys hash the included text, and the ``vi`` bench runs only the pins that a fault's tables add.
 

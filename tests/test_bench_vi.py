@@ -205,11 +205,19 @@ def test_store_splits_the_runs_by_count(store_setup, tt, monkeypatch):
         seen.append(len(runs))
         return pool(runs, **options)
     monkeypatch.setattr(bench.runner, "execute_all", record)
+    monkeypatch.setattr(bench, "POINT_RUN_SIZE", 3)
     pins = {"low": np.array([0.1, 0.2]), "off": np.array([0.1, 0.3, 0.4])}
     found = bench.reference_currents(tt, "* header", "* netlist", pins, tmp_path / "a")
-    assert seen == [bench.POINT_RUNS]
+    assert seen == [2]
     for state, values in pins.items():
         assert found[state] == pytest.approx(analytic(state, values), rel=1e-12, abs=0)
+
+    # one run up to the size, two just past it
+    more = {"high": np.array([0.5, 0.6, 0.7])}
+    bench.reference_currents(tt, "* header", "* netlist", more, tmp_path / "b")
+    most = {"high": np.array([0.8, 0.9, 1.0, 1.1])}
+    bench.reference_currents(tt, "* header", "* netlist", most, tmp_path / "c")
+    assert seen == [2, 1, 2]
 
 
 def test_point_deck_alters_each_state():
